@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from analysis import ngspice, trip  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 15.625e-9
+CODES = (0, 63, 64, 127)
+SPAN = 0.08
+STEPS = 10
+# the trip points next to the major carry lie within the offset's range, and need the finer step
+NEAR_SPAN = 0.024
+NEAR_STEPS = 11
+NEAR_CODES = (63, 64)
+CYCLES = 2
+COMMON_MODE = 0.25
+
+
+def code_lines(code, vdd):
+    return [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
+
+
+def deck(env):
+    vdd = env["vdd"]
+    lines = [
+        "* quantizer trip point at four trim codes",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f"vsupply vdd 0 {vdd}",
+        f"vreference vref_source 0 {env['vref']}",
+        "rreference vref_source vref 10",
+        f"vinp inp_source 0 {COMMON_MODE}",
+        f"vinn inn_source 0 {COMMON_MODE}",
+        "rsourcep inp_source inp 1k",
+        "rsourcen inn_source inn 1k",
+        f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
+        "rclock clk_source clk 50",
+        *[f"vtrim{bit} trim{bit} 0 0" for bit in range(7)],
+        "xclock clk p1 p1d p2 lrst window strobe prst vdd 0 clock_gen",
+        "xbias vref pbias vdd 0 bias",
+        "xpreamp inp inn s1p s1n qp qn prst pbias vdd 0 preamp",
+        "xtrim s1p s1n trim6 trim5 trim4 trim3 trim2 trim1 trim0 pbias vdd 0 trim_dac",
+        "xlatch qp qn strobe clk window bit dump_p dump_n vdd 0 latch",
+        "cdumpp dump_p 0 20f",
+        "cdumpn dump_n 0 20f",
+        ".control",
+        "save v(bit)",
+    ]
+    for code in CODES:
+        lines += code_lines(code, vdd)
+        # control variables, unlike vectors, survive the plots that each tran makes and destroys
+        span, steps = (NEAR_SPAN, NEAR_STEPS) if code in NEAR_CODES else (SPAN, STEPS)
+        lines += [
+            f"set low = {-span / 2}",
+            f"set high = {span / 2}",
+            f"repeat {steps}",
+            "  let middle = ($low + $high) / 2",
+            "  set middle = $&middle",
+            f"  alter vinp dc = {COMMON_MODE} + $middle / 2",
+            f"  alter vinn dc = {COMMON_MODE} - $middle / 2",
+            f"  tran 0.2n {(CYCLES - 0.1) * PERIOD}",
+            f"  meas tran decided find v(bit) at={(CYCLES - 0.15) * PERIOD}",
+            f"  if decided > {vdd / 2}",
+            "    set high = $middle",
+            "  else",
+            "    set low = $middle",
+            "  end",
+            "  destroy all",
+            "end",
+            "let trip = ($low + $high) / 2",
+            f"echo trip_code{code} = $&trip",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    env = ngspice.signoff_environment()
+    text = ngspice.run(deck(env), env["dir"], "trip")
+    trips = {code: ngspice.measured(text, f"trip_code{code}") for code in CODES}
+    figures = trip.calibration_figures(trips, {code: NEAR_SPAN if code in NEAR_CODES else SPAN for code in CODES})
+    for name, value in figures.items():
+        print(f"{name} = {value * 1e3:.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. The table keeps each failing case with the bench or run that covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Only the chosen side is dumped, and its floating left plate rides up to A plus V_L, so the packet is Cd1·(V_L + V_A). With a 0.675 V input common mode, A settled at 0.30 V and the gain fell to 0.61 to 0.72.
+     - dc_gain at every corner, model_agreement
+     - Input common mode 0.5 V, so A sits at 0.25 V. Cd1 sized from the whole packet. The packet is measured dumping into a node held at the real V_A.
+     - dc_gain and dc_offset rows at tt, ss and ff (dc_transfer). The cap_dac bench prints the packet into A held at 0.25 V.
+   * - 2
+     - A PMOS-input StrongARM resets both outputs low, so a NAND SR latch would set both outputs high at every reset and bit would read 1 through p1.
+     - every transistor row
+     - NOR SR latch on the active-high outputs.
+     - quantizer_recovery (resolve_ns is taken at the SR output), dc_offset.
+   * - 3
+     - The common mode lies outside the loop and settles over 140 to 200 clocks. A count after 128 clocks read the gain 6.7% low.
+     - dc_gain, model_agreement
+     - The transient starts from a nodeset at the settled common mode, and a second count window shows that a longer settle does not move the count. The calibration logic holds cal_short through reset.
+     - dc_transfer prints settle_shift_pct, the change of the output between the counted window and the next 256 cycles.
+   * - 4
+     - A 0.5 mV decision at 6 ns left 0.9 ns for the dump, and late decisions became unshaped DAC errors worth about 36 dB SNDR.
+     - sndr at ss
+     - A deadline latch freezes bit at the falling edge of clk and drives both the dump and dout. The dump runs in a fixed window after the deadline. A late decision keeps the previous bit.
+     - cap_dac prints dump_settle_ns and packet1_ratio. tone prints latest_decision_ns and late_decisions.
+   * - 5
+     - The StrongARM pair leaves saturation after every regeneration, so a minimum over the whole test reads about −0.3 V for any design.
+     - recovery_saturation as first written
+     - The latch pair is judged from each strobe until its first output crosses vdd/2. The preamplifier pairs and tails are judged through the whole test.
+     - quantizer_recovery, saturation_margin_mv, with the window tests in tests/.
+   * - 6
+     - A 50 mV input drives the fully steered stage-2 device about 50 mV into triode at ss and 70 C.
+     - recovery_saturation at ss, 70 C
+     - Stage-2 output level near 0.25 V, or a clamp on the stage-1 swing.
+     - recovery_saturation at ss, 0 C and 70 C.
+   * - 7
+     - The noise budget left out R2 and under-referred the comparator. Recomputed, the first values gave 59.1 dB at ss.
+     - sndr at ss
+     - Lower impedances (Rin 50 kOhm, R2 25 kOhm, C1 40 pF, C2 20 pF) and 25 uV comparator noise at B. The model carries R2 and DAC2 noise.
+     - sndr row on the model at every corner (the model is not built yet and the row stands in signoff/pending).
+   * - 8
+     - CI came to about 34 minutes, because transistor runs were repeated across rows and the logic fault reran the calibration samples.
+     - 30-minute aim
+     - dc_transfer also runs the model, one calibration bench serves trim_cover and offset_sigma, and the logic fault aims at logic_bench.
+     - CI wall time, printed by .ci/run.
+   * - 9
+     - With 6% unit mismatch the 63 to 64 trim step misses ±50% in about 46% of samples.
+     - minor, no locked row
+     - Trim units with at least 7 um² of gate.
+     - calibration prints carry_step_mv, the 63 to 64 step of every mismatch sample.
+   * - 10
+     - A Cd1 drawn at half its value moves full scale to about 0.35 V, and the −6 dBFS tone gives no worse SNDR, so that planted fault would catch nothing.
+     - minor
+     - The circuit fault that moves a model figure swaps DAC2's dump enables.
+     - The swapped-enable fault on the sndr row, planted once the model exists (listed in signoff/pending).

@@ -1,0 +1,65 @@
+.subckt trim_dac s1p s1n trim6 trim5 trim4 trim3 trim2 trim1 trim0 pbias vdd vss
+
+* Each bit is one unit cell instance with m = mult = its weight. The cells of
+* a bit always switch together, so only their sum matters, and one mismatch
+* draw scaled by 1/sqrt(mult) has the spread of that sum. The kit's geometry
+* terms see the unit width, so the weights are exact at every corner.
+
+* A unit is 31 um2 of gate (about 1.7% current mismatch) because the lvt
+* threshold mismatch is near 11 mV um. About 156 nA at typical, 1/33 of the
+* bias diode.
+
+* bit 6
+xu6 d6 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=64 mult=64
+xsp6 s1p trimb6 d6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsn6 s1n trim6 d6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xip6 trimb6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin6 trimb6 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* bit 5
+xu5 d5 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=32 mult=32
+xsp5 s1p trimb5 d5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsn5 s1n trim5 d5 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xip5 trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin5 trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* bit 4
+xu4 d4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=16 mult=16
+xsp4 s1p trimb4 d4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xsn4 s1n trim4 d4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xip4 trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin4 trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* bit 3
+xu3 d3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=8 mult=8
+xsp3 s1p trimb3 d3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsn3 s1n trim3 d3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xip3 trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin3 trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* bit 2
+xu2 d2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=4 mult=4
+xsp2 s1p trimb2 d2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsn2 s1n trim2 d2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xip2 trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin2 trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* bit 1
+xu1 d1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=2 mult=2
+xsp1 s1p trimb1 d1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsn1 s1n trim1 d1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xip1 trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin1 trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* bit 0
+xu0 d0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=1 mult=1
+xsp0 s1p trimb0 d0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsn0 s1n trim0 d0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xip0 trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xin0 trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* wire, s1p and s1n run the length of the array
+cw1 s1p vss 10f
+cw2 s1n vss 10f
+
+.ends trim_dac
