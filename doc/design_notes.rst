@@ -61,9 +61,14 @@ Groups drawn as one wide device gave 2% more current a unit in the wide groups a
 Simulator tolerance against a sub-millivolt comparator
 ------------------------------------------------------
 
-With reltol = 1e-3 the quantizer's decision was not monotonic in its input below about 1 mV. A sweep of one mismatch sample at code 63 gave 1, 0, 1, 0 and 1 as the input rose from 0.40 to 0.95 mV, and the trip search returned a point set by the solver's error. At reltol = 1e-4 and 1e-5 the decisions are monotonic and the trip points agree within 50 uV. Every simulation now runs at reltol = 1e-4.
+With reltol = 1e-3 the quantizer's decision was not monotonic in its input below about 1 mV. A sweep of one mismatch sample at code 63 gave 1, 0, 1, 0 and 1 as the input rose from 0.40 to 0.95 mV, and the trip search returned a point set by the solver's error. At reltol = 1e-4 and 1e-5 the decisions are monotonic and the trip points agree within 50 uV. Every simulation now runs at reltol = 1e-4. The same error acted like comparator noise in the whole modulator. The tone run at tt gave 57.3 dB SNDR at reltol = 1e-3 and 63.8 dB at reltol = 1e-4. Trapezoidal integration with the KLU solver keeps the cost of the tighter tolerance to about 0.7 s a clock cycle.
 
 Time step at the clock edge
 ---------------------------
 
 ngspice 45 stops with "timestep too small" at a pulse edge when the period is exactly twice the high time and the print step is 5 ps. The recovery bench shortens the clock's high time by 0.5 ps and the cap_dac bench uses a 10 ps print step.
+
+Before-trim offset larger than planned
+--------------------------------------
+
+The architecture estimated 1.5 mV sigma at the quantizer input. Thirty mismatch samples at tt gave 2.71 mV, with the worst sample at 5.6 mV. The trim range of about ±12.7 mV still leaves at least 7.4 mV in every sample at tt.

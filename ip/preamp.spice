@@ -1,13 +1,10 @@
 .subckt preamp inp inn s1p s1n outp outn prst pbias vdd vss
 
-* The pair bulks are tied to vdd, not to the common source. The raised
-* threshold lifts the common source, which keeps the stage-1 pair saturated
-* at ff and 70 C with its drains near 0.4 V.
-
 * stage 1
 * 200 uA, 40 fingers of the bias diode
 xt1 tail1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=40 as=46.4 ad=46.4 ps=343.2 pd=343.2
 * gm/id near 15, l = 0.7 for output resistance; inp drives the s1n side
+* bulks on vdd, which lifts the common source and keeps the pair saturated at ff and 70 C
 xi1p s1n inp tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 as=116 ad=116 ps=823.2 pd=823.2
 xi1n s1p inn tail1 vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.7 nf=40 as=116 ad=116 ps=823.2 pd=823.2
 * 3.4 kOhm, near 0.37 V with the trim current

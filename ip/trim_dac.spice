@@ -1,15 +1,8 @@
 .subckt trim_dac s1p s1n trim6 trim5 trim4 trim3 trim2 trim1 trim0 pbias vdd vss
 
-* Each bit is one unit cell instance with m = mult = its weight. The cells of
-* a bit always switch together, so only their sum matters, and one mismatch
-* draw scaled by 1/sqrt(mult) has the spread of that sum. The kit's geometry
-* terms see the unit width, so the weights are exact at every corner.
-
-* A unit is 31 um2 of gate (about 1.7% current mismatch) because the lvt
-* threshold mismatch is near 11 mV um. About 156 nA at typical, 1/33 of the
-* bias diode.
-
 * bit 6
+* one unit device per bit with m and mult at its weight, so its mismatch has the spread of the sum of its units
+* 2.2/14 unit, 31 um2 for about 1.7% current mismatch, about 156 nA at tt
 xu6 d6 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=14 as=0.638 ad=0.638 ps=4.98 pd=4.98 m=64 mult=64
 xsp6 s1p trimb6 d6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xsn6 s1n trim6 d6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58

@@ -16,14 +16,18 @@ Every figure below is from the schematic netlists in ngspice with the kit's mode
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| dc_offset, bitstream mean at zero input | within ±3% FS | see below | dc_transfer, tt, schematic |
-| dc_gain, gain between ±0.5 FS | 0.75 to 1.25 | see below | dc_transfer, tt, schematic |
-| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | see below | tone, tt, schematic |
-| recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | see below | quantizer_recovery, ss at 0 and 70 C, schematic |
-| recovery_saturation | at least 0 mV | see below | quantizer_recovery, ss at 0 and 70 C, schematic |
-| trim_step_min, trim_step_max | 0.1 to 0.3 mV | see below | trim_dac, tt, ss, ff, schematic |
-| trim_cover, trim range beyond the offset | at least 0 mV | see below | calibration, 30 samples a corner, schematic |
-| supply_current | at most 600 uA | see below | supply_current, tt, schematic |
+| dc_offset, bitstream mean at zero input | within ±3% FS | 0, 0 and 0% FS at tt, ss and ff | dc_transfer, schematic |
+| dc_gain, gain between ±0.5 FS over nominal | 0.75 to 1.25 | 0.953, 0.930 and 1.047 at tt, ss and ff | dc_transfer, schematic |
+| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | 63.8 dB, 2048 samples | tone, tt, schematic |
+| recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 2.44 ns at 0 C, 1.78 ns at 70 C | quantizer_recovery, ss, schematic |
+| recovery_saturation, least saturation margin | at least 0 mV | 103 mV at 0 C, 117 mV at 70 C | quantizer_recovery, ss, schematic |
+| trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.193 to 0.224 mV over tt, ss and ff | trim_dac, schematic |
+| trim_cover, trim range left beyond the offset | at least 0 mV | 7.38 mV worst of 30 samples at tt | calibration, schematic |
+| offset_sigma, before-trim offset (reported) | none | 2.71 mV at tt, 30 samples | calibration, schematic |
+| supply_current | at most 600 uA | 382 uA at tt, logic not included | supply_current, schematic |
+| cal_offset, cal_clocks, sndr, model_agreement, logic rows | see the specification | not measured: the model and the calibration logic are not built | none |
+
+The ss and ff samples of trim_cover, and every row at once, are run by `signoff run` in CI. The spectrum of the tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures.
 
 ## Ports
 
