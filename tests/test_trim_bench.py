@@ -1,15 +1,14 @@
 """The trim_dac bench's own measurement, run on behavioural stand-ins whose trip points are known."""
 
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from stand_in import run_bench
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches/trim_dac.sp").read_text()
 NOMINAL = [1, 2, 4, 8, 16, 32, 64]
-FIGURES = ("step_min_mv", "step_max_mv", "trip_lo_mv", "trip_hi_mv")
 
 
 def stand_ins(weights, reversed_bits=(), flat=False):
@@ -32,14 +31,7 @@ def stand_ins(weights, reversed_bits=(), flat=False):
 
 
 def run(folder, cells, bench=BENCH):
-    deck = re.sub(r"(?m)^\.include ip/(bias|preamp|trim_dac)\.spice\n", "", bench)
-    deck = deck.replace("\n", "\n.include cells.spice\n.param vdd=1.35 vref=1.0 vicm=0.5\n", 1)
-    (folder / "cells.spice").write_text(cells)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    found = {name: float(value) for name, value in re.findall(rf"(?m)^({'|'.join(FIGURES)}) = (\S+)", text)}
-    return found, "rror" in text
+    return run_bench(folder, bench, ("bias", "preamp", "trim_dac"), cells)
 
 
 def test_heavy_msb_gives_the_large_step_at_the_carry(tmp_path):
