@@ -143,17 +143,17 @@ Quantizer
      - 0.1 to 0.3
      - 0.193 to 0.224
      - trim_dac
-   * - Trim range left beyond the offset, worst of 30 samples at tt (mV)
+   * - Trim range left beyond the offset, worst of 30 samples at each of tt, ss and ff (mV)
      - at least 0
-     - 7.38
+     - 6.05
      - calibration
-   * - Before-trim offset at the quantizer input, sigma of 30 samples at tt (mV)
+   * - Before-trim offset at the quantizer input, sigma of 30 samples at tt, ss and ff (mV)
      - none
-     - 2.71
+     - 2.71 to 3.25
      - calibration
-   * - Trim step from code 63 to 64, range of 30 samples at tt (mV)
+   * - Trim step from code 63 to 64, range of 90 samples over tt, ss and ff (mV)
      - none
-     - 0.094 to 0.234
+     - 0.082 to 0.293
      - calibration
 
 The preamplifier has two PMOS-pair stages with resistor loads to ground, with gains of about 4.4 and 3.3 at tt. A .noise estimate of its input-referred noise is 39 to 52 uV over the corners, above the 25 uV that the noise budget allows. That estimate is not a transient measurement, and it matters to the SNDR of the model, which is not built yet.

@@ -71,4 +71,9 @@ ngspice 45 stops with "timestep too small" at a pulse edge when the period is ex
 Before-trim offset larger than planned
 --------------------------------------
 
-The architecture estimated 1.5 mV sigma at the quantizer input. Thirty mismatch samples at tt gave 2.71 mV, with the worst sample at 5.6 mV. The trim range of about ±12.7 mV still leaves at least 7.4 mV in every sample at tt.
+The architecture estimated 1.5 mV sigma at the quantizer input. Thirty mismatch samples at tt gave 2.71 mV, with the worst sample at 5.6 mV. The trim range of about ±12.7 mV still leaves at least 6.0 mV in every sample of the 90 over tt, ss and ff. The step from code 63 to 64 lies between 0.082 and 0.293 mV in those samples, and 4 of the 90 fall below 0.1 mV. No locked row judges that step, and it is printed as a stretch row.
+
+Tone run past its time-out
+--------------------------
+
+The first sign-off run stopped the tone deck after 40 minutes, because it shared the cores with the 90 calibration samples and the nine DC-transfer runs. The deck needs about 35 minutes alone and more under load, and its time-out is now 90 minutes. The sign-off run then takes about an hour on 8 cores, against an aim of 30 minutes.

@@ -22,12 +22,12 @@ Every figure below is from the schematic netlists in ngspice with the kit's mode
 | recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 2.44 ns at 0 C, 1.78 ns at 70 C | quantizer_recovery, ss, schematic |
 | recovery_saturation, least saturation margin | at least 0 mV | 103 mV at 0 C, 117 mV at 70 C | quantizer_recovery, ss, schematic |
 | trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.193 to 0.224 mV over tt, ss and ff | trim_dac, schematic |
-| trim_cover, trim range left beyond the offset | at least 0 mV | 7.38 mV worst of 30 samples at tt | calibration, schematic |
-| offset_sigma, before-trim offset (reported) | none | 2.71 mV at tt, 30 samples | calibration, schematic |
+| trim_cover, trim range left beyond the offset | at least 0 mV | 6.05 mV worst of 90 samples over tt, ss and ff | calibration, schematic |
+| offset_sigma, before-trim offset (reported) | none | 2.71 to 3.25 mV over tt, ss and ff, 30 samples each | calibration, schematic |
 | supply_current | at most 600 uA | 382 uA at tt, logic not included | supply_current, schematic |
 | cal_offset, cal_clocks, sndr, model_agreement, logic rows | see the specification | not measured: the model and the calibration logic are not built | none |
 
-The ss and ff samples of trim_cover, and every row at once, are run by `signoff run` in CI. The spectrum of the tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures.
+Every row is run at once by `signoff run` in CI, and the figures above agree with its last run. The spectrum of the tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures.
 
 ## Ports
 
