@@ -2,6 +2,10 @@
 
 from pathlib import Path
 
+import numpy as np
+
+from analysis.bitstream import read_columns, sample_bits
+
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 15.625e-9
 FULL_SCALE = 0.5
@@ -58,7 +62,6 @@ def nodeset_lines():
 
 def dout_bits(path, first_cycle, cycles, vdd):
     """dout sampled mid-period, so cycle k reads the bit retimed at its rising edge."""
-    from analysis.bitstream import read_columns, sample_bits
     times, (volts,) = read_columns(path, 1)
-    instants = (first_cycle + __import__("numpy").arange(cycles)) * PERIOD + PERIOD / 2
+    instants = (first_cycle + np.arange(cycles)) * PERIOD + PERIOD / 2
     return sample_bits(times, volts, instants, vdd)
