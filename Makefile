@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: setup test check signoff tone sim crossings clean
+.PHONY: setup test check signoff tone tone-tight sim crossings clean
 
 setup:
 	@for tool in ngspice signoff stdbuf; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -13,22 +13,49 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+# each run's wall and cpu time, and for the main configuration the length of every simulation
+signoff: setup layout
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; start=$$(date +%s); \
+	  ( signoff run $$config -j $(JOBS); status=$$?; times > build/times.$$name; exit $$status ) || exit 1; \
+	  echo "== $$name: wall time $$(( $$(date +%s) - start )) s, cpu time (user, system) $$(tail -n 1 build/times.$$name)"; \
+	done
+	@echo "== simulations of the main configuration"
+	@$(PYTHON) -m analysis.run_times build/signoff/mauve_delta/spec
 	@echo "== open rows in signoff/pending"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
 check: test signoff
 
-tone: setup
+tone: setup layout
 	signoff sim signoff/mauve_delta.toml tone --corner tt --out build/tone -j 2
 	$(PYTHON) benches/spectrum_plot.py build/tone build/tone/spectrum_tt.png
 
-sim: setup
+tone-tight: setup layout
+	signoff sim benches/tone_tight.toml tone --corner tt --out build/tone-tight -j 1
+	signoff sim benches/tone_tight.toml trip_sweep --corner tt --out build/trip-tight -j 1
+
+sim: setup layout
 	signoff sim signoff/mauve_delta.toml $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH) -j 2
 
-crossings: setup
+crossings: setup layout
 	bash benches/crossings.sh
+
+.PHONY: layout pictures
+layout:
+	@test -n "$$PYTHON_EXE" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$$PYTHON_EXE layout/latch.py
+	$$PYTHON_EXE layout/trim_dac.py
+	$$PYTHON_EXE layout/preamp.py
+	signoff extract signoff/latch.toml latch
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) layout/merged_extraction.py build/extracted/latch.spice build/extracted/latch.merged.spice
+	$(PYTHON) layout/merged_extraction.py build/extracted/preamp.spice build/extracted/preamp.merged.spice
+
+# the layout pictures in doc/ are made from the built GDS
+pictures: layout
+	for block in latch trim_dac preamp; do $$PYTHON_EXE layout/render.py build/gds/$$block.gds doc/$${block}_layout.png 560 || exit 1; done
 
 clean:
 	rm -rf build

@@ -46,3 +46,8 @@ def measured(text, name):
     if not found:
         raise SimulationError(f"the log gives no value for {name}")
     return float(found[-1])
+
+
+def values(text, name):
+    """Every value printed for name, in order."""
+    return [float(value) for value in re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)]

@@ -22,10 +22,11 @@ def code_lines(code, vdd):
     return [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(7)]
 
 
-def deck(env):
+def quantizer_lines(env, title):
+    """The quantizer with its clock and bias, inputs at the common mode, and control that starts with bit saved."""
     vdd = env["vdd"]
-    lines = [
-        "* quantizer trip point at four trim codes",
+    return [
+        f"* {title}",
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
         f"vsupply vdd 0 {vdd}",
@@ -48,30 +49,48 @@ def deck(env):
         ".control",
         "save v(bit)",
     ]
+
+
+def input_lines(volts):
+    return [f"alter vinp dc = {COMMON_MODE} + {volts} / 2", f"alter vinn dc = {COMMON_MODE} - {volts} / 2"]
+
+
+def decision_lines():
+    """One decision from the operating point: the bit of the second cycle, read before its deadline passes."""
+    return [
+        f"tran 0.2n {(CYCLES - 0.1) * PERIOD}",
+        f"meas tran decided find v(bit) at={(CYCLES - 0.15) * PERIOD}",
+    ]
+
+
+def search_lines(vdd, span, steps):
+    """Bisection of the trip point over span, leaving it between $low and $high."""
+    return [
+        f"set low = {-span / 2}",
+        f"set high = {span / 2}",
+        f"repeat {steps}",
+        "  let middle = ($low + $high) / 2",
+        "  set middle = $&middle",
+        *["  " + line for line in input_lines("$middle") + decision_lines()],
+        f"  if decided > {vdd / 2}",
+        "    set high = $middle",
+        "  else",
+        "    set low = $middle",
+        "  end",
+        "  destroy all",
+        "end",
+    ]
+
+
+def deck(env):
+    vdd = env["vdd"]
+    lines = quantizer_lines(env, "quantizer trip point at four trim codes")
     for code in CODES:
         lines += code_lines(code, vdd)
         # control variables, unlike vectors, survive the plots that each tran makes and destroys
         span, steps = (NEAR_SPAN, NEAR_STEPS) if code in NEAR_CODES else (SPAN, STEPS)
-        lines += [
-            f"set low = {-span / 2}",
-            f"set high = {span / 2}",
-            f"repeat {steps}",
-            "  let middle = ($low + $high) / 2",
-            "  set middle = $&middle",
-            f"  alter vinp dc = {COMMON_MODE} + $middle / 2",
-            f"  alter vinn dc = {COMMON_MODE} - $middle / 2",
-            f"  tran 0.2n {(CYCLES - 0.1) * PERIOD}",
-            f"  meas tran decided find v(bit) at={(CYCLES - 0.15) * PERIOD}",
-            f"  if decided > {vdd / 2}",
-            "    set high = $middle",
-            "  else",
-            "    set low = $middle",
-            "  end",
-            "  destroy all",
-            "end",
-            "let trip = ($low + $high) / 2",
-            f"echo trip_code{code} = $&trip",
-        ]
+        lines += search_lines(vdd, span, steps)
+        lines += ["let trip = ($low + $high) / 2", f"echo trip_code{code} = $&trip"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

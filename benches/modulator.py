@@ -28,7 +28,7 @@ def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_sh
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/ip/mauve_delta.spice"',
+        *top_level(),
         f"vsupply vdd 0 {vdd}",
         f"vreference vref_source 0 {vref}",
         "rreference vref_source vref 10",
@@ -42,7 +42,7 @@ def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_sh
         *trim_sources(code, vdd),
         "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
         "cdout dout 0 5f",
-        *nodeset_lines(),
+        *initial_lines(),
         ".control",
         "save v(dout)",
         f"tran {step} {cycles * PERIOD} {save_from * PERIOD}",
@@ -54,10 +54,19 @@ def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_sh
     return "\n".join(lines) + "\n"
 
 
-def nodeset_lines():
-    """Start the integrators at the settled common mode, about 100 clocks away otherwise."""
+def top_level():
+    """The top subcircuit alone, so that the leaf cells come from the sign-off netlist, drawn or not."""
+    text = (ROOT / "ip" / "mauve_delta.spice").read_text()
+    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
+
+
+def initial_lines():
+    """Start the integrators at the settled common mode, about 100 clocks away otherwise.
+
+    A nodeset does not hold here: no DC current reaches the integrator capacitors, so the
+    operating point puts A and B at the input common mode whatever the hint."""
     nodes = {"xdut.ap": 0.25, "xdut.an": 0.25, "xdut.bp": 0.247, "xdut.bn": 0.247}
-    return [".nodeset " + " ".join(f"v({node})={volts}" for node, volts in nodes.items())]
+    return [".ic " + " ".join(f"v({node})={volts}" for node, volts in nodes.items())]
 
 
 def dout_bits(path, first_cycle, cycles, vdd):

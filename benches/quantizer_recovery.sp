@@ -20,24 +20,25 @@ vlatch_supply vdd vdd_latch 0
 vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 7.712n 15.625n)
 rclk clk_source clk 50
 
-* quantizer input, each value applied 9 ns into the cycle before its strobe
+* quantizer input, each value applied 8.3 ns into the cycle before its strobe,
+* after the deadline and about 1 ns or more before the preamplifier reset is released
 * cycles 0 to 2 lead in, 3 and 4 are one recovery pair, 5 and 6 the reverse pair
 vbp bp_source 0 pwl(0 {vq}
-+ {9n} {vq} {9.1n} {vq - big/2}
-+ {tclk + 9n} {vq - big/2} {tclk + 9.1n} {vq + big/2}
-+ {2*tclk + 9n} {vq + big/2} {2*tclk + 9.1n} {vq + big/2}
-+ {3*tclk + 9n} {vq + big/2} {3*tclk + 9.1n} {vq - small/2}
-+ {4*tclk + 9n} {vq - small/2} {4*tclk + 9.1n} {vq - big/2}
-+ {5*tclk + 9n} {vq - big/2} {5*tclk + 9.1n} {vq + small/2}
-+ {6*tclk + 9n} {vq + small/2} {6*tclk + 9.1n} {vq + big/2})
++ {8.3n} {vq} {8.4n} {vq - big/2}
++ {tclk + 8.3n} {vq - big/2} {tclk + 8.4n} {vq + big/2}
++ {2*tclk + 8.3n} {vq + big/2} {2*tclk + 8.4n} {vq + big/2}
++ {3*tclk + 8.3n} {vq + big/2} {3*tclk + 8.4n} {vq - small/2}
++ {4*tclk + 8.3n} {vq - small/2} {4*tclk + 8.4n} {vq - big/2}
++ {5*tclk + 8.3n} {vq - big/2} {5*tclk + 8.4n} {vq + small/2}
++ {6*tclk + 8.3n} {vq + small/2} {6*tclk + 8.4n} {vq + big/2})
 vbn bn_source 0 pwl(0 {vq}
-+ {9n} {vq} {9.1n} {vq + big/2}
-+ {tclk + 9n} {vq + big/2} {tclk + 9.1n} {vq - big/2}
-+ {2*tclk + 9n} {vq - big/2} {2*tclk + 9.1n} {vq - big/2}
-+ {3*tclk + 9n} {vq - big/2} {3*tclk + 9.1n} {vq + small/2}
-+ {4*tclk + 9n} {vq + small/2} {4*tclk + 9.1n} {vq + big/2}
-+ {5*tclk + 9n} {vq + big/2} {5*tclk + 9.1n} {vq - small/2}
-+ {6*tclk + 9n} {vq - small/2} {6*tclk + 9.1n} {vq - big/2})
++ {8.3n} {vq} {8.4n} {vq + big/2}
++ {tclk + 8.3n} {vq + big/2} {tclk + 8.4n} {vq - big/2}
++ {2*tclk + 8.3n} {vq - big/2} {2*tclk + 8.4n} {vq - big/2}
++ {3*tclk + 8.3n} {vq - big/2} {3*tclk + 8.4n} {vq + small/2}
++ {4*tclk + 8.3n} {vq + small/2} {4*tclk + 8.4n} {vq + big/2}
++ {5*tclk + 8.3n} {vq + big/2} {5*tclk + 8.4n} {vq - small/2}
++ {6*tclk + 8.3n} {vq - small/2} {6*tclk + 8.4n} {vq - big/2})
 rbp bp_source bp 100
 rbn bn_source bn 100
 
@@ -66,6 +67,39 @@ cwp1 p1 0 40f
 cwp1d p1d 0 40f
 cwp2 p2 0 40f
 cwlrst lrst 0 20f
+
+* replicas of the probed devices, each terminal copied from the real device's net
+* the drawn blocks are extracted with new device names, so saturation is read from these
+erinp_d rinp_d 0 xlatch.outn 0 1
+erinp_g rinp_g 0 qp 0 1
+erinp_s rinp_s 0 xlatch.mid_n 0 1
+xrinp rinp_d rinp_g rinp_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+erinn_d rinn_d 0 xlatch.outp 0 1
+erinn_g rinn_g 0 qn 0 1
+erinn_s rinn_s 0 xlatch.mid_p 0 1
+xrinn rinn_d rinn_g rinn_s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+eri1p_d ri1p_d 0 s1n 0 1
+eri1p_g ri1p_g 0 bp 0 1
+eri1p_s ri1p_s 0 xpreamp.tail1 0 1
+xri1p ri1p_d ri1p_g ri1p_s vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.7 nf=32 as=185.6 ad=185.6 ps=1298.56 pd=1298.56
+eri1n_d ri1n_d 0 s1p 0 1
+eri1n_g ri1n_g 0 bn 0 1
+eri1n_s ri1n_s 0 xpreamp.tail1 0 1
+xri1n ri1n_d ri1n_g ri1n_s vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.7 nf=32 as=185.6 ad=185.6 ps=1298.56 pd=1298.56
+ert1_d rt1_d 0 xpreamp.tail1 0 1
+ert1_g rt1_g 0 pbias 0 1
+xrt1 rt1_d rt1_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=60 as=69.6 ad=69.6 ps=514.8 pd=514.8
+eri2p_d ri2p_d 0 qn 0 1
+eri2p_g ri2p_g 0 s1p 0 1
+eri2p_s ri2p_s 0 xpreamp.tail2 0 1
+xri2p ri2p_d ri2p_g ri2p_s vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 as=116 ad=116 ps=823.2 pd=823.2
+eri2n_d ri2n_d 0 qp 0 1
+eri2n_g ri2n_g 0 s1n 0 1
+eri2n_s ri2n_s 0 xpreamp.tail2 0 1
+xri2n ri2n_d ri2n_g ri2n_s vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 as=116 ad=116 ps=823.2 pd=823.2
+ert2_d rt2_d 0 xpreamp.tail2 0 1
+ert2_g rt2_g 0 pbias 0 1
+xrt2 rt2_d rt2_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=20 as=23.2 ad=23.2 ps=171.6 pd=171.6
 
 * known-answer signals for the window measurement, driving nothing
 * windows after strobes at 1 ns and 5 ns end at 2 ns and 6.5 ns, and the least in-window margin is 40 mV
@@ -103,20 +137,20 @@ rcheck_qb_missing check_qb_missing 0 1meg
 save v(vdd) v(clk) v(strobe) v(bit) v(xlatch.q) v(xlatch.qb) v(xlatch.outp) v(xlatch.outn) i(vlatch_supply)
 save v(check_strobe) v(check_out) v(check_early) v(check_late) v(check_missing)
 save v(check_clk) v(check_q_early) v(check_qb_early) v(check_q_late) v(check_qb_late) v(check_q_missing) v(check_qb_missing)
-save @m.xlatch.xinp.msky130_fd_pr__pfet_01v8[vds] @m.xlatch.xinp.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xlatch.xinn.msky130_fd_pr__pfet_01v8[vds] @m.xlatch.xinn.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xpreamp.xi1p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpreamp.xi1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xpreamp.xi1n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpreamp.xi1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xpreamp.xt1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpreamp.xt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xpreamp.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpreamp.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xpreamp.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpreamp.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xpreamp.xt2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xpreamp.xt2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrinp.msky130_fd_pr__pfet_01v8[vds] @m.xrinp.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrinn.msky130_fd_pr__pfet_01v8[vds] @m.xrinn.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xri1p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xri1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xri1n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xri1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrt1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xri2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xri2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xri2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xri2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xrt2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrt2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 5p 133n
 
 let half = mean(v(vdd)) / 2
 let latch_high = (v(xlatch.outp) + v(xlatch.outn) + abs(v(xlatch.outp) - v(xlatch.outn))) / 2
-let latch_p = abs(@m.xlatch.xinp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlatch.xinp.msky130_fd_pr__pfet_01v8[vdsat])
-let latch_n = abs(@m.xlatch.xinn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlatch.xinn.msky130_fd_pr__pfet_01v8[vdsat])
+let latch_p = abs(@m.xrinp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrinp.msky130_fd_pr__pfet_01v8[vdsat])
+let latch_n = abs(@m.xrinn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrinn.msky130_fd_pr__pfet_01v8[vdsat])
 
 * least margin of two devices from each strobe until the output first reaches half the supply
 * a window whose output never gets there sets window_broken
@@ -178,8 +212,8 @@ end
 
 * preamplifier pairs and tails over the whole run
 let margin = window_least
-foreach dev xi1p xi1n xt1 xi2p xi2n xt2
-  let device_least = vecmin(abs(@m.xpreamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpreamp.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+foreach dev xri1p xri1n xrt1 xri2p xri2n xrt2
+  let device_least = vecmin(abs(@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if device_least lt margin
     let margin = device_least
   end

@@ -28,7 +28,8 @@ vcal cal_short 0 0
 xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta
 cdout dout 0 5f
 
-.nodeset v(xdut.ap)=0.25 v(xdut.an)=0.25 v(xdut.bp)=0.247 v(xdut.bn)=0.247
+* settled common mode as an .ic, since no dc path reaches the integrator capacitors to hold a nodeset
+.ic v(xdut.ap)=0.25 v(xdut.an)=0.25 v(xdut.bp)=0.247 v(xdut.bn)=0.247
 
 * current from a converting transient, never from an operating point
 .tran 0.5n 3u

@@ -2,7 +2,7 @@ mauve-delta whole modulator, -6 dBFS tone
 .include ip/mauve_delta.spice
 
 .param period=15.625n
-.param settle=256
+.param settle=128
 .param record=2048
 * 5 cycles in the record, coherent and odd
 .param fin={5/(record*period)}
@@ -34,11 +34,12 @@ vcal cal_short 0 0
 xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta
 cdout dout 0 5f
 
-.nodeset v(xdut.ap)=0.25 v(xdut.an)=0.25 v(xdut.bp)=0.247 v(xdut.bn)=0.247
+* settled common mode as an .ic, since no dc path reaches the integrator capacitors to hold a nodeset
+.ic v(xdut.ap)=0.25 v(xdut.an)=0.25 v(xdut.bp)=0.247 v(xdut.bn)=0.247
 
 .control
 save v(dout) v(xdut.strobe) v(xdut.xlatch.outp) v(xdut.xlatch.outn)
-tran 0.9765625n 36.1u 3.984375u
+tran 0.9765625n 34.1u 1.984375u
 let split = abs(v(xdut.xlatch.outp) - v(xdut.xlatch.outn))
 wrdata decision.txt v(xdut.strobe) split
 linearize v(dout)

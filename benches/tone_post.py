@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from analysis import bitstream, spectrum  # noqa: E402
 
 PERIOD = 15.625e-9
-SETTLE = 256
+SETTLE = 128
 RECORD = 2048
 TONE_CYCLES = 5
 BAND_HZ = 500e3

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that is now in the netlists. Figures come from schematic simulations with signoff sim unless an entry says otherwise.
+Each entry is a failure met while the circuit was built, with its cause and the fix that is now in the netlists or benches. Figures come from schematic simulations with signoff sim unless an entry says otherwise.
 
 Clock generator too slow
 ------------------------
@@ -77,3 +77,160 @@ Tone run past its time-out
 --------------------------
 
 The first sign-off run stopped the tone deck after 40 minutes, because it shared the cores with the 90 calibration samples and the nine DC-transfer runs. The deck needs about 35 minutes alone and more under load, and its time-out is now 90 minutes. The sign-off run then takes about an hour on 8 cores, against an aim of 30 minutes.
+
+Nodeset lost at the integrators
+-------------------------------
+
+The whole-modulator benches started from a nodeset of A and B at the settled common mode. No DC current reaches the integrator capacitors, so the operating point put A and B at the input common mode of 0.5 V whatever the hint, and the common mode then settled toward 0.25 V with a time constant of about 1.6 us. An 80-cycle tone run at tt (signoff sim, schematic) still had A at 0.38 V after 1.24 us, and the earlier DC transfer counted while A was about 20 mV above its settled level, which is the −0.8 to −2.3% FS shift that its second window showed. The benches now start from an .ic at the same levels, which holds A at 0.250 V and B at 0.247 V through the operating point, and A stays within 3 mV of its start over the same run. The settling before the count is 128 cycles in the DC transfer and the tone, and the DC transfer repeats its count at +0.25 V to show that a longer settle does not move it.
+
+Solver options and the trip point
+---------------------------------
+
+The tone deck took about 1.25 s a clock cycle at tt, with about 270 accepted and 110 rejected time points a cycle, and three quarters of the time went to loading the device equations. Two options were tried on 40 cycles of the tone and on trip_sweep, which searches the quantizer's trip point at code 63 and then sweeps 21 decisions across 0.5 mV around it (tt, schematic). chgtol = 1e-13 halved the time points but moved the trip point from 0.050 mV to 0.442 mV, twice the trim step, so it is not used. trtol = 20 cut the Newton iterations by 24% and left the trip point at 0.0498 mV, the same figure that reltol = 1e-5 gives, with no reversal in either sweep. The whole tone deck of the first circuit at tt gave 64.10 dB with trtol = 20 against 63.82 dB with the default, a change of 0.28 dB on the same stimulus and record (tone, schematic). Every simulation now runs at reltol = 1e-4 with trtol = 20, and the trip_monotonic row runs trip_sweep in every sign-off run, so a later option change that breaks the search fails there.
+
+Calibration short sized on the midpoint voltage
+-----------------------------------------------
+
+The calibration short now sits across the midpoints of the two input resistors. A short sized to leave 0.5 mV between the midpoints (about 52 Ohm) leaves about twice that at the modulator input, because the loop sees the midpoints through half of Rin while a normal input drives all of Rin and the 1 kOhm source, a ratio of 2.04. About 45 um of switch would have left roughly 1 mV. The switch is 200 um of low-threshold NMOS at l = 0.15, about 19 Ohm at ss, 70 C and 1.26 V, and the cal_short bench holds the input-referred residual to 0.5 mV. It gives 0.175 to 0.321 mV over tt, ss and ff at 0, 27 and 70 C (cal_short, schematic). The PMOS half of the old short was removed, because at 0.37 V it has under 0.4 V of gate drive and only added capacitance.
+
+Residual printed after a failed probe
+-------------------------------------
+
+The first cal_short deck still printed a residual when the midpoint nets were missing, because a failed let or meas leaves ngspice running with earlier values. Each measured value now starts at a sentinel of 1e3, and nothing is printed unless every value was measured and found settled.
+
+Gap between p1 and p2 at ss
+---------------------------
+
+The gap between p1 and p2 is 0.80 ns at ss, 0 C against the planned 0.3 to 0.6 ns, because gate delays grow by about 2.6 times from ff to cold ss. It costs no row. At ss the DAC1 packet is delivered to 0.99992 of Cd1·(V_L + V_A) and the dump settles 1.76 ns after the deadline inside a 1.99 ns window, the packet memory is 38 ppm and the mismatch between sides −101 ppm (cap_dac, ss, schematic). Its only effect is a shorter charge window. A cap_dac run at ss with p1 lengthened by 0.2 ns raised the packet from 133.66 to 136.95 fC, so the extra gap is worth about 2.5% of gain at ss, which the measured gain at ss includes. At the crossings the gap lies between 0.32 and 0.78 ns. A gap set by gate delays cannot stay inside 0.3 to 0.6 ns over the corners. Only about a third of the difference in p1 width between ss and ff comes from the gap, and most from p2 falling later (2.62 ns against 1.41 ns after the deadline), so a poly-resistor delay for the gap would do little for the charge window, and the clock generator is left as it is.
+
+Latch dummies left in the extraction
+------------------------------------
+
+The first drawn latch had dummy devices with their gates on vdd and both sides on the pair's internal node. LVS kept them as extra devices, because only a dummy with gate, source and drain on one net is dropped. Every dummy now sits wholly on the end net of its island.
+
+Strobe coupling in the drawn latch
+----------------------------------
+
+A stub of outp crossed the strobe_b track, which gave outp 2.26 fF to strobe_b against 0.37 fF on outn, and the extracted latch decided a 50 mV input with the wrong sign. strobe_b now runs beyond the pair's tracks, and the spans of outp and outn are mirrored.
+
+Output wiring of the drawn latch
+--------------------------------
+
+Supply shields and neighbouring pair tracks put about 17 fF of wiring on each StrongARM output and doubled the decision time. The shields were removed, empty tracks separate the pair, and the two SR halves sit on either side of the core, which brings each output to about 10 fF. The SR devices (PMOS 1 to 4 um, NMOS 0.42 to 0.84 um), the master transmission gate (0.42 to 1.5 um), the m_out inverter (3/1.5 um) and the slave transmission gate (3 um) were enlarged for the drawn wiring, because bit otherwise settled after the dump window opened at ss once the strobe moved later.
+
+Latch offset in the drawn layout
+--------------------------------
+
+The extracted latch has a systematic offset of some tenths of a millivolt up to about 2 mV at its own input, so its own row could not resolve 0.5 mV there. The row on the latch alone drives 2 mV after an opposite 250 mV decision, which is less than the 2.6 to 3.8 mV that 0.5 mV at the quantizer input becomes at the latch by the strobe at ss (quantizer_recovery, ss, schematic). Referred to the quantizer input through the preamplifier, the latch offset is part of the before-trim offset that the trim removes.
+
+Trim DAC bench traps
+--------------------
+
+The deck on the trim DAC alone crashed ngspice with "corrupted size vs. prev_size", because a reading vector had the same name as a circuit node and an indexed write went into the one-element node vector. The reading vectors now have names of their own. ngspice also took ``$readings[1,127]`` as an index into a variable's word list rather than a slice of the vector, which ``{$readings}[1,127]`` avoids. Its missing-reading check first required only a result below the flag value, and a garbled reading passed, so it now requires exactly the flag value.
+
+Wire estimates left in a drawn schematic
+----------------------------------------
+
+signoff extract matched the drawn trim DAC while its schematic still carried two estimated wire capacitors, but the whole sign-off run refused them in LVS as ideal elements, which also hid the planted layout fault. A drawn block's schematic keeps no wire estimate, because the extraction supplies the wiring.
+
+Comparator noise at the strobe
+------------------------------
+
+The preamplifier is reset every cycle, so the loop sees the noise that builds up from the release of the reset to the strobe, plus the stage-2 and latch noise divided by the gain reached at the strobe. The comparator_noise bench estimates it from .noise spectra weighted by the response that a transient of the real clock measures over that window, because ngspice devices are silent in transient. With the first circuit's timing (release near 10 ns after the rising edge of clk, strobe at the start of p2) the window was 4.2 to 6.0 ns, the gain at the strobe only 3.6 to 7.0, and the estimate 142 to 156 uV at B (tt, ss, ff, schematic).
+
+Three designs were run against the 45 uV row, and the row is not met (signoff/pending):
+
+1. Reset from the deadline to the fall of p2, strobe about 1 ns later in p2, stage 1 at 300 uA with the trim unit current scaled with it, and the stage-1 time constant kept above the window. The window grew to 7.5 to 7.7 ns and the gain at the strobe to 6.5 to 9.3. The estimate fell to 89.8, 80.0 and 110.8 uV at tt, ss and ff, with stage 1 at 29 to 31 uV, stage 2 at 40 to 42 uV, the reset switch at 6 to 10 uV and the latch at 62 to 98 uV (comparator_noise, schematic). This design is kept.
+2. The same with every StrongARM device four times wider: 60.5 uV at tt (by hand, schematic, not adopted).
+3. The same with both the wider StrongARM and a stage-1 time constant of 4.6 ns, shorter than the window: 45.2 uV at tt and 53.2 uV at ff (by hand, schematic, not adopted). Stage 1 rose only from 29 to 32 uV, because the later stages dominate once the stage-1 share is small.
+
+The StrongARM's own noise, about 0.6 to 0.9 mV at its input, dominates. Stage 2 is held near a gain of 4 by its 0.25 V output level, so with a stage-1 time constant at or above the window the total gain at the strobe stays near 8 to 9, and stage 1 and stage 2 alone already come to about 49 uV. Closing the row needs a lower-noise latch together with a stage-1 time constant below the window, or a third gain stage.
+
+Latch integration at ss, 0 C
+----------------------------
+
+The bench ends the latch's integration when the common level of the StrongARM outputs reaches the threshold of the cross-coupled NMOS pair. At ss, 0 C that level flattens near 0.64 V, under the 0.67 V threshold, so the first bench found no end. The integration now ends at whichever comes first, the threshold or the peak of the common level.
+
+Noise analysis under KLU
+------------------------
+
+ngspice refuses .noise under the klu option that every sign-off run carries, and a .option sparse line after the header has no effect. The noise decks set option sparse inside their control section.
+
+Stage-1 pair length
+-------------------
+
+At l = 0.35 the stage-1 pair's output resistance (about 3 kOhm against a 2.2 kOhm load) cost about 40% of the stage gain, so the pair stays at l = 0.7 and grows to 640 um for the 300 uA stage.
+
+Stage-2 output capacitor
+------------------------
+
+A capacitor of about 60 fF across the stage-2 outputs cut the stage-2 noise from 44 to 34 uV, but it also lowered the gain at the strobe from 7.6 to 6.8, and the total rose from 101.5 to 106.2 uV (comparator_noise, tt, schematic). It was left out.
+
+Strobe gate and the p2 edges
+----------------------------
+
+The delayed strobe is a gate of p2_pre and a delayed copy of p2. With the p2_pre input at the top of its NMOS stack, p2 rose up to 12 ps earlier. That device is now at the bottom of the stack, which keeps the shift at 5 ps or less.
+
+Slow reset release at ss
+------------------------
+
+The first reset gate released the preamplifier 0.9 ns after p2 fell at ss, 0 C. Larger driver devices bring it to 0.61 ns, and the release follows the fall of p2 by 0.34, 0.61 and 0.24 ns at tt, ss and ff.
+
+Memory in the drawn trim DAC
+----------------------------
+
+With the extracted trim DAC in the quantizer, the 0.5 mV decision after an opposite 50 mV decision came out wrong at ss, 70 C, while 1 mV resolved in 1.87 ns (quantizer_recovery, ss, 70 C, extracted latch and trim DAC). The schematic trim DAC resolves 0.5 mV in 1.80 ns there. The common-centroid array spreads each bit's units over the whole array, so each bit's drain node carries 12 to 274 fF of wiring to its steering switch. The switch works as a cascode at the bit's current, so its source node follows the stage-1 output it feeds, and after a 50 mV decision the node that must rise can only slew at its unit current. At 250 nA a unit that takes several nanoseconds, which leaves a charge that favours the previous decision when the next one is made. The schematic trim DAC with the extracted drain capacitances added alone gives the same wrong decision, and moving bit 6 to the other side (code 63) does not cure it. The drawn trim DAC is signed off in its own configuration, and the modulator simulates the schematic trim DAC until the drain nodes are cascoded next to the switches or the switches move into the array (signoff/pending).
+
+Latch-up spacing in the drawn preamplifier
+------------------------------------------
+
+The 20 um stage-1 fingers put the far side of the p-diffusion about 21 um from the tap rail, over the 15 um that Magic's rules allow. An n-tap strip now runs between the two half channels of stage 1.
+
+MIM top-plate landings
+----------------------
+
+The via3 landing for a crossed top plate of the stage-1 capacitor sat 0.74 um from capm, and Magic wants 1.34 um from capm to any metal3 other than the plate. The landings moved to 1.8 and 3.1 um above the plates.
+
+Uneven coupling in the preamplifier's switch channel
+----------------------------------------------------
+
+The first extraction coupled prst 4.5 fF to s1n but 3.0 fF to s1p, and s1p to outn by 25.2 fF against 23.5 fF for s1n to outp, from neighbouring tracks in the switch channel. Two empty tracks bring these to 3.8 and 3.0 fF and 24.5 and 23.5 fF. The stage-1 outputs carry about 280 fF of extracted wiring each, against the 25 fF that the schematic estimated, which lowers the gain at the strobe by 6 to 9% (preamp_gain, extracted). The stage-1 loads sit between the stage-2 loads, one segment each with dummies at the row ends, rather than as split halves placed ABBA, because splitting each load adds a head resistance of about 220 Ohm.
+
+SNDR projection before the model
+--------------------------------
+
+The real-number model will judge SNDR at every corner. Until it exists, the noise at the input of a −6 dBFS tone (177 mV rms) is projected from measured terms, each named with its run. The comparator noise at B is counted one to one at the input, as in the architecture's budget. The loop shapes it like quantization noise, so this is an upper figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (uV rms at the input)
+     - tt
+     - Worst corner
+     - Run
+   * - Quantization, distortion and solver error
+     - 114
+     - 117
+     - tone at tt, 63.82 dB noiseless (first circuit, schematic), scaled at the worst corner by the lowest measured gain, 0.930 against 0.953 (dc_transfer, ss)
+   * - Loop filter and source resistors in 500 kHz
+     - 77
+     - 110
+     - loop_noise, .noise of the loop filter (schematic), tt and ss at 70 C
+   * - Comparator, sampled at the strobe
+     - 83
+     - 101
+     - comparator_noise, extracted preamplifier and latch, tt and ss at 70 C
+   * - DAC1 kT/C
+     - 12
+     - 13
+     - sqrt(kT/Cd1) for 200 fF, referred to the input by 0.5 V over the 0.73 V packet and by the oversampling ratio, by hand
+   * - Comparator 1/f in band
+     - 5
+     - 6
+     - comparator_noise, flicker_uv
+   * - Total
+     - 161, 60.8 dB
+     - 190, 59.4 dB
+     -
+
+The worst corner is taken as the ss transistors and passives at 70 C, where the loop gain is lowest and the thermal terms highest. There the projection misses 60 dB by 0.6 dB. The comparator term moves it most: at the 45 uV of its row the worst corner would reach 60.5 dB. Halving R2 at a fixed R2·C2 is the next lever, worth about 0.75 dB by the architecture's estimate once the loop is retuned, and the quantization term follows the loop coefficients, which the model will retune. The DAC2 and tracking-resistor noise is not in the table, because ngspice has no periodic noise analysis.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. The table keeps each failing case with the bench or run that covers it in this project.
+The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. A second round followed once the first transistor circuit converted, with cases 11 to 18, worked from the netlists, the first results and the revised plan. The table keeps each failing case with the bench or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,43 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - minor
      - The circuit fault that moves a model figure swaps DAC2's dump enables.
      - The swapped-enable fault on the sndr row, planted once the model exists (listed in signoff/pending).
+   * - 11
+     - The calibration short sat across inp and inn behind the 1 kOhm sources. A 100 Ohm short left 11.9 mV of a 0.25 V input at the loop, the search trimmed it in as offset, and a full-scale input ran the trim out of range.
+     - cal_offset whenever the input is driven at power-up
+     - Each Rin is split into equal halves and the short sits across the midpoints, sized for at most 0.5 mV at the modulator input with ±0.5 V applied.
+     - cal_short bench at tt, ss and ff, project row cal_short_residual. The calibration on the model with ±0.5 V applied waits for the model (signoff/pending).
+   * - 12
+     - The sense of the trim was never fixed. With opposite senses in circuit and logic every row passes, and on silicon a 3 mV offset sends the search the wrong way.
+     - cal_offset on silicon
+     - A higher code moves the trip point down and raises the ones density. The search lowers the code when its count lies above 2048.
+     - calibration prints the signed trim_step_mv of every sample at tt, ss and ff, project row trim_sense. The logic bench and the search-sign fault wait for the logic (signoff/pending).
+   * - 13
+     - Comparator noise was judged as steady-state .noise, but the preamplifier is reset each cycle and strobed a few nanoseconds after its release, so the loop sees more.
+     - sndr, which transient benches cannot see
+     - Noise is taken as sampled at the strobe. The reset starts at the deadline and is released when the right plates leave B.
+     - comparator_noise at tt, ss and ff, project row comparator_noise at 45 uV.
+   * - 14
+     - For a reset-and-integrate stage the input-referred noise is 2kTγ·coth(t_w/2τ)/(gm·τ), so a stage-1 time constant shorter than the window raises the noise, and a 35 uV target is below the floor at the first timing.
+     - would have steered the redesign the wrong way
+     - τ1 is kept at or above the window. The levers are the window, gm1 and the gain at the strobe, with a 45 uV target.
+     - comparator_noise, with the known-answer test of a single RC stage in tests/test_noise.py.
+   * - 15
+     - The noise budget closed at typical, but the quantization term grows as the gain falls and the thermal terms grow with temperature, so the worst corner decides the 60 dB row.
+     - sndr at the worst corner
+     - The budget is closed at the worst corner. R2 is the largest thermal term and the loop filter and DAC stay schematic, so they can still be retuned.
+     - The SNDR projection in the design notes. The sndr row on the model waits for the model (signoff/pending).
+   * - 16
+     - More stage-1 current lowers the noise but either breaks the supply row, when the trim units scale with the tail, or pulls the trim step under 0.1 mV when they do not.
+     - supply_current or trim_step_min
+     - The trim unit current scales with the stage-1 tail, and both are in the supply budget.
+     - supply_current, trim_step_min, trim_step_max and trim_cover after the stage-1 change.
+   * - 17
+     - A 2048-cycle record leaves about 12 noise bins in band, so one transistor record scatters by about ±1 dB, and no row compared the model with the transistors.
+     - sndr judged on an unchecked model
+     - The model runs the tone deck's exact stimulus and record, and the difference is a project row. The tone is run once at a tenfold tighter tolerance to separate solver error from circuit effects.
+     - make tone-tight, recorded in the design notes. The model row waits for the model (signoff/pending).
+   * - 18
+     - CI took 49 minutes against a 30-minute aim, and make crossings called a script that did not exist.
+     - CI aim, crossings not run
+     - Each run's length and the critical path are printed, the tone's cost per cycle and the DC transfer's cycles are cut, and the crossings script is written and run.
+     - .ci/run prints the sign-off run's wall and CPU time and the critical path. make crossings, recorded in the design notes.

@@ -70,6 +70,16 @@ def test_negative_offset(tmp_path):
     assert found["trim_margin_mv"] == pytest.approx(63.5 * 0.3e-3 - 4e-3, abs=2e-5)
 
 
+def test_known_step_and_sense(tmp_path):
+    assert trip.calibration_figures(trips(tmp_path, stand_ins(1e-3, 0.25e-3)), SPANS)["trim_step_mv"] == pytest.approx(0.25e-3, abs=2e-6)
+
+
+def test_reversed_trim_reads_a_negative_step(tmp_path):
+    found = trip.calibration_figures(trips(tmp_path, stand_ins(1e-3, -0.2e-3)), SPANS)
+    assert found["trim_step_mv"] == pytest.approx(-0.2e-3, abs=2e-6)
+    assert found["trim_margin_mv"] < 0
+
+
 def test_inverted_quantizer_is_refused(tmp_path):
     with pytest.raises(ValueError):
         trip.calibration_figures(trips(tmp_path, stand_ins(1e-3, 0.2e-3, sign=-1)), SPANS)

@@ -32,9 +32,15 @@ def test_offset_past_the_fine_search_fails():
         trip.calibration_figures(trips(15e-3), SPANS)
 
 
-def test_wrong_trim_sign_fails():
-    with pytest.raises(ValueError):
-        trip.calibration_figures(trips(0, step=-2e-4), SPANS)
+def test_signed_step():
+    assert trip.calibration_figures(trips(1e-3), SPANS)["trim_step_mv"] == pytest.approx(2e-4)
+    assert trip.calibration_figures(trips(1e-3, step=1e-4), SPANS)["trim_step_mv"] == pytest.approx(1e-4)
+
+
+def test_wrong_trim_sense_gives_negative_step_and_margin():
+    found = trip.calibration_figures(trips(1e-3, step=-2e-4), SPANS)
+    assert found["trim_step_mv"] == pytest.approx(-2e-4)
+    assert found["trim_margin_mv"] < -10e-3
 
 
 def test_search_end_and_missing_codes_fail():
@@ -44,3 +50,20 @@ def test_search_end_and_missing_codes_fail():
     del partial[63]
     with pytest.raises(ValueError):
         trip.calibration_figures(partial, SPANS)
+
+
+def test_reversals_counted():
+    assert trip.reversals([0, 0, 0, 1, 1, 1]) == 0
+    assert trip.reversals([0, 1, 0, 1, 1]) == 2
+    assert trip.reversals([0, 0, 1, 0, 1, 0, 1]) == 4
+
+
+def test_reversals_need_a_crossing_in_the_rising_sense():
+    with pytest.raises(ValueError):
+        trip.reversals([0, 0, 0])
+    with pytest.raises(ValueError):
+        trip.reversals([1, 1, 0, 0])
+    with pytest.raises(ValueError):
+        trip.reversals([0, 2, 1])
+    with pytest.raises(ValueError):
+        trip.reversals([])
