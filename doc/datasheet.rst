@@ -3,7 +3,7 @@ mauve-delta datasheet
 
 mauve-delta is a passive, fully differential, second-order sigma-delta modulator on SKY130. It digitises a 500 kHz band at an oversampling ratio of 64 from a 64 MHz clock. The loop filter contains no amplifier. Two cascaded RC integrators of res_high_po resistors and cap_mim_m3_1 capacitors are closed by a 1-bit capacitor DAC, whose packets are charged from the reference and dumped into the chosen side only. The signal path therefore settles near 0.25 V, and every NMOS switch on it turns on from the supply without boosting, as in the lowered-signal-path technique (Sai and Sugimoto, "Design of a 1-V Operational Passive Sigma-Delta Modulator", section III-A).
 
-Every figure in this document comes from the schematic netlists simulated in ngspice 45 with the kit's models, through ``signoff sim`` on the tree that carries this file. No block is drawn yet and the real-number model is not built yet, so no figure here comes from an extracted layout or from the model. Transient noise is not simulated, so the SNDR below contains quantization noise, distortion and the simulator's own error, and no device noise.
+Every figure in this document comes from ngspice 45 with the kit's models at reltol 1e-4, from the last ``signoff run`` on the tree that carries this file unless a figure names another run. The latch and the preamplifier are drawn, and every bench simulates their extraction, with Magic's wiring capacitance and each transistor's fingers joined into one device. The trim DAC is drawn and signed off alone, but the modulator still simulates its schematic. The other blocks are schematics with estimated wire loads. The real-number model is not built yet, so no figure here comes from the model. ngspice devices are silent in transient, so the SNDR below contains quantization noise, distortion and the simulator's own error, and no device noise, and the comparator noise is an estimate from .noise spectra.
 
 Operating conditions
 --------------------
@@ -56,7 +56,7 @@ Ports
      - quantizer trim code, trim6 the MSB
    * - cal_short
      - input
-     - shorts inp to inn while high
+     - shorts the midpoints of the two input resistors while high
    * - bit
      - output
      - decision frozen at the falling edge of clk, held for one period
@@ -64,7 +64,36 @@ Ports
      - output
      - bit retimed on the rising edge of clk
 
-bit is 1 when the input is positive, so the mean of dout is (1 + vdiff/FS)/2. Raising the trim code by one moves the quantizer's trip point down by about 0.2 mV at the quantizer input.
+bit is 1 when the input is positive, so the mean of dout is (1 + vdiff/FS)/2. A higher trim code moves the quantizer's trip point down by about 0.2 mV at the quantizer input, and so raises the ones density of dout. The calibration bench measures that sense as a signed step on the transistor quantizer at every corner.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - tt
+     - ss, 0 C
+     - ff, 70 C
+   * - strobe rises (ns after the rising edge of clk)
+     - 1.93
+     - 2.96
+     - 1.38
+   * - deadline, bit frozen, dump window opens
+     - 7.8
+     - 7.8
+     - 7.8
+   * - preamplifier reset (ns after the rising edge of clk)
+     - 8.28 to 9.90
+     - 8.57 to 11.10
+     - 8.15 to 9.35
+   * - window from the reset release to the strobe (ns)
+     - 7.66
+     - 7.49
+     - 7.65
+
+The preamplifier reset starts at the deadline and is released only after p2 has fallen, so the right plates have left B before the preamplifier integrates again. The strobe waits about 1 ns into p2 to lengthen that window. The figures come from comparator_noise and from transients of the clock generator on the schematic.
 
 Performance
 -----------

@@ -81,12 +81,12 @@ The first sign-off run stopped the tone deck after 40 minutes, because it shared
 Nodeset lost at the integrators
 -------------------------------
 
-The whole-modulator benches started from a nodeset of A and B at the settled common mode. No DC current reaches the integrator capacitors, so the operating point put A and B at the input common mode of 0.5 V whatever the hint, and the common mode then settled toward 0.25 V with a time constant of about 1.6 us. An 80-cycle tone run at tt (signoff sim, schematic) still had A at 0.38 V after 1.24 us, and the earlier DC transfer counted while A was about 20 mV above its settled level, which is the −0.8 to −2.3% FS shift that its second window showed. The benches now start from an .ic at the same levels, which holds A at 0.250 V and B at 0.247 V through the operating point, and A stays within 3 mV of its start over the same run. The settling before the count is 128 cycles in the DC transfer and the tone, and the DC transfer repeats its count at +0.25 V to show that a longer settle does not move it.
+The whole-modulator benches started from a nodeset of A and B at the settled common mode. No DC current reaches the integrator capacitors, so the operating point put A and B at the input common mode of 0.5 V whatever the hint, and the common mode then settled toward 0.25 V with a time constant of about 1.6 us. An 80-cycle tone run at tt (signoff sim, schematic) still had A at 0.38 V after 1.24 us, and the earlier DC transfer counted while A was about 20 mV above its settled level, which is the −0.8 to −2.3% FS shift that its second window showed. The benches now start from an .ic at the same levels, which holds A at 0.250 V and B at 0.247 V through the operating point, and A stays within 3 mV of its start over the same run. The settling before the count is 128 cycles in the DC transfer and the tone, and the DC transfer repeats its count at +0.25 V to show that a longer settle does not move it. At the two gain crossings of make crossings that repeat moved the output by 0 counts.
 
 Solver options and the trip point
 ---------------------------------
 
-The tone deck took about 1.25 s a clock cycle at tt, with about 270 accepted and 110 rejected time points a cycle, and three quarters of the time went to loading the device equations. Two options were tried on 40 cycles of the tone and on trip_sweep, which searches the quantizer's trip point at code 63 and then sweeps 21 decisions across 0.5 mV around it (tt, schematic). chgtol = 1e-13 halved the time points but moved the trip point from 0.050 mV to 0.442 mV, twice the trim step, so it is not used. trtol = 20 cut the Newton iterations by 24% and left the trip point at 0.0498 mV, the same figure that reltol = 1e-5 gives, with no reversal in either sweep. The whole tone deck of the first circuit at tt gave 64.10 dB with trtol = 20 against 63.82 dB with the default, a change of 0.28 dB on the same stimulus and record (tone, schematic). Every simulation now runs at reltol = 1e-4 with trtol = 20, and the trip_monotonic row runs trip_sweep in every sign-off run, so a later option change that breaks the search fails there.
+The tone deck took about 1.25 s a clock cycle at tt, with about 270 accepted and 110 rejected time points a cycle, and three quarters of the time went to loading the device equations. Two options were tried on 40 cycles of the tone and on trip_sweep, which searches the quantizer's trip point at code 63 and then sweeps 21 decisions across 0.5 mV around it (tt, schematic). chgtol = 1e-13 halved the time points but moved the trip point from 0.050 mV to 0.442 mV, twice the trim step, so it is not used. trtol = 20 cut the Newton iterations by 24% and left the trip point at 0.0498 mV, the same figure that reltol = 1e-5 gives, with no reversal in either sweep. The whole tone deck of the first circuit at tt gave 64.10 dB with trtol = 20 against 63.82 dB with the default, a change of 0.28 dB on the same stimulus and record (tone, schematic). trtol = 20 was then used for every run, and the trip_monotonic row runs trip_sweep in every sign-off run. On the redesigned quantizer, with the extracted preamplifier and latch, the first sign-off run gave 2 reversals (decisions 000000000001001111111) and a trip point of −0.155 mV, while the default trtol gave no reversal and −0.120 mV (trip_sweep, tt, extracted). trtol = 20 was dropped, and every simulation runs at reltol = 1e-4 with the default trtol.
 
 Calibration short sized on the midpoint voltage
 -----------------------------------------------
@@ -209,9 +209,9 @@ The real-number model will judge SNDR at every corner. Until it exists, the nois
      - Worst corner
      - Run
    * - Quantization, distortion and solver error
-     - 114
-     - 117
-     - tone at tt, 63.82 dB noiseless (first circuit, schematic), scaled at the worst corner by the lowest measured gain, 0.930 against 0.953 (dc_transfer, ss)
+     - 114 (147)
+     - 117 (151)
+     - tone at tt on the first circuit, 63.82 dB at reltol 1e-4 (61.60 dB at 1e-5, make tone-tight), scaled at the worst corner by the lowest measured gain, 0.930 against 0.953 (dc_transfer, ss), schematic
    * - Loop filter and source resistors in 500 kHz
      - 77
      - 110
@@ -229,8 +229,87 @@ The real-number model will judge SNDR at every corner. Until it exists, the nois
      - 6
      - comparator_noise, flicker_uv
    * - Total
-     - 161, 60.8 dB
-     - 190, 59.4 dB
+     - 161, 60.8 dB (186, 59.6 dB)
+     - 190, 59.4 dB (212, 58.4 dB)
      -
 
-The worst corner is taken as the ss transistors and passives at 70 C, where the loop gain is lowest and the thermal terms highest. There the projection misses 60 dB by 0.6 dB. The comparator term moves it most: at the 45 uV of its row the worst corner would reach 60.5 dB. Halving R2 at a fixed R2·C2 is the next lever, worth about 0.75 dB by the architecture's estimate once the loop is retuned, and the quantization term follows the loop coefficients, which the model will retune. The DAC2 and tracking-resistor noise is not in the table, because ngspice has no periodic noise analysis.
+The figures in brackets take the quantization term from the tone at reltol 1e-5. The worst corner is taken as the ss transistors and passives at 70 C, where the loop gain is lowest and the thermal terms highest. There the projection misses 60 dB by 0.6 dB with the 1e-4 tone and by 1.6 dB with the 1e-5 tone. The quantization term moves the worst corner most. It follows the loop coefficients, which the model will retune, and the loop filter and DAC stay schematic for that reason. The comparator term comes next: at the 45 uV of its row the worst corner would gain about 1.1 dB. Halving R2 at a fixed R2·C2 is worth about 0.75 dB by the architecture's estimate. The DAC2 and tracking-resistor noise is not in the table, because ngspice has no periodic noise analysis.
+
+Tone at a tighter tolerance
+---------------------------
+
+make tone-tight ran the first circuit's tone deck at reltol 1e-5 with the default trtol (tone, tt, schematic, 2 h 39 min on one core). It gave 61.60 dB against 63.82 dB at reltol 1e-4 on the same stimulus and record, and the latest decision came 1.24 ns after the strobe with no late decision. The tighter run is 2.2 dB lower, so the 2 dB gap between the first circuit's tone and the time-stepped estimate is not solver error that a tighter tolerance removes. The solver error at 1e-4 may instead have raised the SNDR, or the two bitstreams may have settled into different quantization patterns, which a 2048-cycle record with about 12 noise bins in band scatters by about ±1 dB. One record cannot tell these apart, and the model will be compared with the transistors on the tone deck's exact stimulus. The trip sweep at 1e-5 found the trip point at 0.0498 mV, the same as at 1e-4 with or without trtol = 20.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, outside the sign-off run: slow transistors cold at 1.44 V, fast transistors hot at 1.26 V, and slow transistors with low resistors and capacitors (1.26 V) and fast transistors with high ones (1.44 V), each at 0 and 70 C. It also runs dc_transfer at the two crossings where the charge window and the passives pull the gain furthest apart. The table gives the figures of the final netlists, with the latch and preamplifier extracted and the other blocks schematic (make crossings, with the quantizer benches rerun after the last preamplifier change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.44 V 0 C high
+     - ff 1.26 V 70 C low
+     - ss 1.26 V 0 C low
+     - ss 1.26 V 70 C low
+     - ff 1.44 V 0 C high
+     - ff 1.44 V 70 C high
+   * - cal_short residual (mV, at most 0.5)
+     - 0.144
+     - 0.264
+     - 0.388
+     - 0.425
+     - 0.104
+     - 0.127
+   * - DAC1 packet (fC)
+     - 145.4
+     - 150.2
+     - 132.0
+     - 136.7
+     - 157.1
+     - 154.8
+   * - Packet delivered by the window end (at least 0.999)
+     - 0.99999
+     - 0.99956
+     - **0.99821**
+     - 0.99856
+     - 0.99999
+     - 0.99996
+   * - Gap between p1 and p2 (ns)
+     - 0.49
+     - 0.41
+     - 0.78
+     - 0.60
+     - 0.33
+     - 0.32
+   * - 0.5 mV resolved (ns, at most 6)
+     - 2.17
+     - 1.76
+     - 4.03
+     - 2.96
+     - 1.30
+     - 1.25
+   * - Saturation margin (mV, at least 0)
+     - 244.5
+     - 27.5
+     - 108.3
+     - 120.5
+     - 191.2
+     - 18.9
+   * - Trim step, smallest and largest (mV, 0.1 to 0.3)
+     - 0.191, 0.199
+     - 0.230, 0.234
+     - 0.207, 0.217
+     - 0.234, 0.243
+     - 0.181, 0.187
+     - 0.213, 0.217
+   * - DC gain (0.75 to 1.25)
+     - not run
+     - not run
+     - **1.273**
+     - not run
+     - not run
+     - 0.836
+
+Two blocks missed a row at a crossing. The stage-1 pair of the preamplifier came out 1.7 mV out of saturation at ff, 1.44 V, 70 C with high resistors, because the load voltage follows the ratio of the 1.41 um loads to the 0.35 um bias resistor, which the resistor corner moves. The stage-1 loads were shortened from l = 10 to 9.5 um (2.6 to 2.5 kOhm), which leaves 18.9 mV there and does not move the trim step, since the step is 2·Iu/gm1. The DC gain is 1.273 at slow transistors with low resistors and capacitors, because the charge window follows transistor speed while Rin and Cd1 follow the passives, and the DAC1 packet there reaches only 0.99821 of its settled charge by the end of the window, against 0.99975 in the first crossings run with the schematic latch. Both stand in signoff/pending with their figures, for the loop and DAC retune that the model will make.
