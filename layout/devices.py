@@ -98,6 +98,13 @@ class Drawing:
     def write(self, path):
         self.layout.write(str(path))
 
+    def save(self, path):
+        """Write the GDS, making its folder, and report the block's size."""
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.write(path)
+        x0, y0, x1, y1 = self.bounds()
+        print(f"{self.cell.name} {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {path}")
+
 
 def cut_array(drawing, cut, x0, y0, x1, y1, spacing):
     """Cuts of one size, centred in a box, as many as fit in each direction."""

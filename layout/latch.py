@@ -162,10 +162,7 @@ def main():
         low, high = channel.spans[net]
         drawing.label("met2", net, (low + high) / 2, channel.y[net][0])
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(OUTPUT)
-    x0, y0, x1, y1 = drawing.bounds()
-    print(f"latch {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {OUTPUT}")
+    drawing.save(OUTPUT)
 
 
 if __name__ == "__main__":

@@ -305,10 +305,7 @@ def main():
     for stage, net in ((stage_1, "tail1"), (stage_2, "tail2")):
         drawing.label("met2", net, 0.0, stage["channels"][0].y[net][0])
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(OUTPUT)
-    x0, y0, x1, y1 = drawing.bounds()
-    print(f"preamp {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {OUTPUT}")
+    drawing.save(OUTPUT)
 
 
 if __name__ == "__main__":

@@ -224,10 +224,7 @@ def main():
     pbias_channel = channels[0][1]
     drawing.label("met2", "pbias", snap(start - 2 * RISER_PITCH), pbias_channel.y["pbias"][0])
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    drawing.write(OUTPUT)
-    x0, y0, x1, y1 = drawing.bounds()
-    print(f"trim_dac {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, {OUTPUT}")
+    drawing.save(OUTPUT)
 
 
 if __name__ == "__main__":
