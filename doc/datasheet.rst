@@ -109,49 +109,57 @@ Performance
      - Bench
    * - Bitstream mean at zero input (% FS)
      - within ±3
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 3.91
+     - 0.78
      - dc_transfer
    * - Gain between ±0.5 FS over nominal
      - 0.75 to 1.25
-     - 0.953
-     - 0.930
-     - 1.047
+     - 0.992
+     - 0.969
+     - 1.086
      - dc_transfer
-   * - Shift of the output over a later 256-cycle window (% FS)
+   * - Shift of the output at +0.25 V over a later 256-cycle window (% FS)
      - none
-     - −0.78
-     - −2.34
-     - −1.56
+     - -0.78
+     - -1.56
+     - 0.78
      - dc_transfer
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
-     - 63.8
+     - not finished
      - not run
      - not run
      - tone
    * - Latest decision after the strobe while converting (ns)
      - none
-     - 1.11
+     - not finished
      - not run
      - not run
      - tone
    * - Supply current while converting (uA)
      - at most 600
-     - 382
+     - 511
      - not run
      - not run
      - supply_current
+   * - Resistor noise of the loop filter and sources in 500 kHz, at the input (uV)
+     - none
+     - 77.3
+     - 93.3
+     - 64.6
+     - loop_noise
 
-The shift over a later window is the difference of the bitstream mean between cycles 256 to 511 and 512 to 767. It stays within a few counts of 256, so the common mode had settled when the count started. The supply current excludes the calibration logic, which is not built yet, and the reference current of about 27 uA.
+The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128. The offset at ss misses its ±3% limit, and the cause is not found yet (signoff/pending). The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The supply current excludes the calibration logic, which is not built yet, and the reference current of about 27 uA. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance (see the design notes).
 
-The spectrum of the tone run at tt is shown below. The in-band noise rises at 40 dB a decade, as a second-order loop should.
+The spectrum below is the first circuit's tone run at tt (schematic), whose in-band noise rises at 40 dB a decade, as a second-order loop should.
 
 .. image:: spectrum_tt.png
 
 Quantizer
 ---------
+
+The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stage 1 carries 300 uA with a 640/0.7 um pair on 2.5 kOhm loads, and stage 2 carries 100 uA with a 400/0.5 um pair on 5 kOhm loads, which hold its outputs near 0.25 V. Two crossed 23 um MIM capacitors set the stage-1 time constant just above the window from the reset release to the strobe. The trim DAC's unit cells are 3/12 um and carry about 240 nA at tt, scaled with the stage-1 tail.
 
 .. list-table::
    :header-rows: 1
@@ -162,30 +170,80 @@ Quantizer
      - Bench
    * - 0.5 mV resolved after an opposite 50 mV decision, ss 0 C and 70 C (ns)
      - at most 6
-     - 2.44 and 1.78
+     - 4.25 and 3.12
      - quantizer_recovery
    * - Least saturation margin, ss 0 C and 70 C (mV)
      - at least 0
-     - 103 and 117
+     - 123.3 and 136.8
      - quantizer_recovery
-   * - Trim step, smallest and largest over tt, ss and ff (mV)
+   * - Trim step, smallest to largest at tt, ss and ff (mV)
      - 0.1 to 0.3
-     - 0.193 to 0.224
+     - 0.203 to 0.211, 0.198 to 0.208, 0.224 to 0.228
      - trim_dac
-   * - Trim range left beyond the offset, worst of 30 samples at each of tt, ss and ff (mV)
+   * - Signed mean trim step, 30 samples at tt, ss and ff (mV)
+     - 0.1 to 0.3, positive
+     - 0.206 to 0.214, 0.203 to 0.210, 0.226 to 0.235
+     - calibration
+   * - Trim range left beyond the offset, worst of 30 samples at tt, ss and ff (mV)
      - at least 0
-     - 6.05
+     - 9.10, 7.30, 10.74
      - calibration
    * - Before-trim offset at the quantizer input, sigma of 30 samples at tt, ss and ff (mV)
      - none
-     - 2.71 to 3.25
+     - 1.64, 1.98, 1.69
      - calibration
-   * - Trim step from code 63 to 64, range of 90 samples over tt, ss and ff (mV)
+   * - Trim step from code 63 to 64, 30 samples at tt, ss and ff (mV)
      - none
-     - 0.082 to 0.293
+     - 0.117 to 0.270; 0.105 to 0.316; 0.094 to 0.270
      - calibration
+   * - Decision reversals along a 0.5 mV sweep across the trip point, tt
+     - 0
+     - 0
+     - trip_sweep
 
-The preamplifier has two PMOS-pair stages with resistor loads to ground, with gains of about 4.4 and 3.3 at tt. A .noise estimate of its input-referred noise is 39 to 52 uV over the corners, above the 25 uV that the noise budget allows. That estimate is not a transient measurement, and it matters to the SNDR of the model, which is not built yet.
+Comparator noise
+----------------
+
+The preamplifier is reset from the deadline until p2 has fallen, so every decision starts from zero, and the loop sees the noise that builds up from the release to the strobe. ngspice devices are silent in transient, so comparator_noise estimates it. A transient of the real clock generator, preamplifier, trim DAC and latch gives the window, the stage-1 and total responses to a held input, and the latch's integration time. .noise with the reset open gives each stage's thermal and 1/f spectra, which are weighted by the measured response over the window. Stage 2, the reset switch and the latch are divided by the gain reached at the strobe. The method is checked on a single RC stage released from reset, whose answer is 2kTγ·coth(t_w/2τ)/(gm·τ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Noise at B sampled at the strobe (uV, at most 45)
+     - 83.6
+     - 76.5
+     - 101.4
+   * - Stage 1, stage 2, reset switch, latch (uV)
+     - 29.1, 38.4, 8.08, 67.8
+     - 28.9, 38.8, 10.2, 58.5
+     - 30.8, 40, 6.56, 87.6
+   * - 1/f noise at B in 500 kHz (uV)
+     - 5.36
+     - 6.01
+     - 4.92
+   * - Window from release to strobe (ns)
+     - 7.66
+     - 7.49
+     - 7.66
+   * - Stage-1 time constant (ns)
+     - 11
+     - 13.6
+     - 8.42
+   * - Stage-1 and total gain at the strobe
+     - 2.38, 7.68
+     - 1.98, 6.06
+     - 2.65, 8.71
+
+The estimate misses its 45 uV row. The StrongARM's own noise dominates, and the design notes record the designs that were run against the row.
+
+Calibration short
+-----------------
+
+cal_short closes a low-threshold NMOS of 200 um across the midpoints of the two input resistors. With ±0.5 V DC applied through the 1 kOhm sources, the residual referred to the modulator input is at most 0.210, 0.321 and 0.169 mV at tt, ss and ff over 0, 27 and 70 C, against 0.5 mV (cal_short, schematic). That residual is about 2.04 times the voltage left between the midpoints, because the loop sees the midpoints through half of Rin.
 
 Capacitor DAC
 -------------
@@ -198,24 +256,67 @@ Capacitor DAC
      - ss
      - ff
    * - DAC1 packet into A held at 0.25 V (fC)
-     - 151.5
-     - 133.7
-     - 155.5
+     - 148.6
+     - 130.7
+     - 153.3
    * - DAC2 packet into B (fC)
-     - 3.98
-     - 4.85
-     - 3.10
+     - 3.84
+     - 4.70
+     - 3.00
    * - Packet delivered by the end of the window, over Cd1·(V_L + V_A)
-     - 0.99998
-     - 0.99992
-     - 0.99996
+     - 0.99994
+     - 0.99970
+     - 0.99994
    * - Dump settled to 99.9% after the deadline (ns)
-     - 1.06
-     - 1.76
-     - 0.78
+     - 1.15
+     - 1.90
+     - 0.83
    * - Least gap between p1 and p2 (ns)
-     - 0.457
-     - 0.799
-     - 0.308
+     - 0.455
+     - 0.794
+     - 0.307
 
-The gap between p1 and p2 exceeds the planned 0.3 to 0.6 ns at ss, because gate delays grow by about 2.7 times from ff to cold ss. The charge window at ss is then about 3.8 ns and the packet follows it, which the gain at ss (0.930) includes.
+The gap between p1 and p2 exceeds the planned 0.3 to 0.6 ns at ss, because gate delays grow by about 2.6 times from ff to cold ss. It costs no row, and its only effect, a shorter charge window, is in the gain at ss.
+
+Drawn blocks
+------------
+
+The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in layout/ and pass the kit's KLayout DRC deck and Magic's full rules with zero errors, and LVS with Magic and netgen, in signoff/latch.toml, signoff/preamp.toml and signoff/trim_dac.toml. Each holds one row on the block alone, from its extraction. The latch figures come from the last sign-off run, and the preamplifier and trim DAC figures from their own sign-off runs of the same layouts at trtol = 20, before the default was restored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Row on the block alone
+     - tt
+     - ss
+     - ff
+   * - latch
+     - 47.75 × 18.91
+     - 2 mV decided after an opposite 250 mV, at most 6 ns
+     - 2.11
+     - 4.81
+     - 1.31
+   * - preamplifier
+     - 90.90 × 146.50
+     - gain 7 ns after the release, at least 2.5
+     - 8.15
+     - 4.70
+     - 9.99
+   * - trim DAC
+     - 131.70 × 127.28
+     - largest departure of a step from the mean step, at most 0.5
+     - 0.0130
+     - 0.0180
+     - 0.0056
+
+The stage-1 pair is a cross-quad of 16-finger halves with dummies, the stage-2 pair the same with 20-finger halves, and the two MIM halves are mirrored about the centre line. The stage-1 loads sit between the stage-2 loads, one segment each, with dummy segments at the row's ends. The trim DAC's 127 unit cells sit in a common-centroid array of 8 by 16 with 53 dummies around it, each bit's units placed symmetrically about the centre. The StrongARM input and cross-coupled pairs are mirrored about the middle of the latch with dummies at each end.
+
+The modulator's benches simulate the extracted latch and preamplifier with each transistor's fingers joined into one device, which keeps all of Magic's wiring capacitance and runs the whole modulator several times faster. The drawn trim DAC is not yet in the modulator's benches: its drain wiring leaves memory after a large decision, which makes the 0.5 mV decision after an opposite 50 mV one wrong at ss, 70 C, so the modulator still simulates its schematic (see the design notes).
+
+.. image:: preamp_layout.png
+
+.. image:: latch_layout.png
+
+.. image:: trim_dac_layout.png
