@@ -127,13 +127,13 @@ Performance
      - dc_transfer
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
-     - not finished
+     - 64.57
      - not run
      - not run
      - tone
    * - Latest decision after the strobe while converting (ns)
      - none
-     - not finished
+     - 6.64, one decision after the deadline
      - not run
      - not run
      - tone
@@ -152,7 +152,7 @@ Performance
 
 The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128. The offset at ss misses its ±3% limit, and the cause is not found yet (signoff/pending). The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The supply current excludes the calibration logic, which is not built yet, and the reference current of about 27 uA. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance (see the design notes).
 
-The spectrum below is the first circuit's tone run at tt (schematic), whose in-band noise rises at 40 dB a decade, as a second-order loop should.
+The spectrum of the tone run at tt is shown below.
 
 .. image:: spectrum_tt.png
 

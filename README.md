@@ -18,7 +18,7 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 |---|---|---|---|
 | dc_offset, bitstream mean at zero input | within ±3% FS | 0.00, 3.91 and 0.78% FS at tt, ss and ff, not met at ss (signoff/pending) | dc_transfer, extracted latch and preamplifier |
 | dc_gain, gain between ±0.5 FS over nominal | 0.75 to 1.25 | 0.992, 0.969 and 1.086 at tt, ss and ff | dc_transfer, extracted latch and preamplifier |
-| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | not finished in the clean-clone run before this commit | tone, tt, extracted latch and preamplifier |
+| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | 64.57 dB, 2048 samples, no device noise, latest decision 6.64 ns after the strobe, 1 late | tone, tt, extracted latch and preamplifier |
 | recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 4.25 ns at 0 C, 3.12 ns at 70 C | quantizer_recovery, ss, extracted latch and preamplifier |
 | recovery_saturation, least saturation margin | at least 0 mV | 123.3 mV at 0 C, 136.8 mV at 70 C | quantizer_recovery, ss, extracted latch and preamplifier |
 | trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.203 to 0.211, 0.198 to 0.208 and 0.224 to 0.228 mV at tt, ss and ff | trim_dac, extracted preamplifier, schematic trim DAC |
@@ -32,7 +32,7 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 | drawn latch, preamplifier and trim DAC | zero DRC errors, LVS match | all three pass, with their own rows met at tt, ss and ff | signoff run on signoff/latch.toml, preamp.toml, trim_dac.toml |
 | cal_offset, cal_clocks, sndr, model_agreement, logic rows | see the specification | not measured: the model and the calibration logic are not built | none |
 
-The spectrum in `doc/spectrum_tt.png` is the first circuit's tone run at tt (schematic), and `doc/datasheet.rst` has the block figures, the comparator noise method and the drawn blocks.
+The spectrum of that tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures, the comparator noise method and the drawn blocks.
 
 ## Ports
 
