@@ -48,12 +48,17 @@ rdn dump_n vss 1k
 """
 
 
-def trips(folder, cells):
+def stand_in_environment(folder, cells):
+    """The files and corner that signoff would hand a command bench, with the stand-in cells."""
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
     header.write_text(".param vdd=1.35\n")
     netlist.write_text(cells)
-    text = ngspice.run(calibration.deck({"vdd": VDD, "vref": 1.0, "header": header, "netlist": netlist}), folder, "trip")
+    return {"vdd": VDD, "vref": 1.0, "header": header, "netlist": netlist}
+
+
+def trips(folder, cells):
+    text = ngspice.run(calibration.deck(stand_in_environment(folder, cells)), folder, "trip")
     return {code: ngspice.measured(text, f"trip_code{code}") for code in calibration.CODES}
 
 

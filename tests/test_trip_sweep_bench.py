@@ -11,15 +11,11 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import trip_sweep  # noqa: E402
 from analysis import ngspice, trip  # noqa: E402
-from test_calibration_bench import VDD, stand_ins  # noqa: E402
+from test_calibration_bench import VDD, stand_in_environment, stand_ins  # noqa: E402
 
 
 def sweep(folder, cells):
-    header = folder / "header.spice"
-    netlist = folder / "cells.spice"
-    header.write_text(".param vdd=1.35\n")
-    netlist.write_text(cells)
-    text = ngspice.run(trip_sweep.deck({"vdd": VDD, "vref": 1.0, "header": header, "netlist": netlist}), folder, "sweep")
+    text = ngspice.run(trip_sweep.deck(stand_in_environment(folder, cells)), folder, "sweep")
     levels = ngspice.values(text, "decision")
     return ngspice.measured(text, "trip_found"), [1 if level > VDD / 2 else 0 for level in levels]
 
