@@ -50,8 +50,8 @@ layout:
 	$$PYTHON_EXE layout/preamp.py
 	signoff extract signoff/latch.toml latch
 	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) layout/merged_extraction.py build/extracted/latch.spice build/extracted/latch.merged.spice
-	$(PYTHON) layout/merged_extraction.py build/extracted/preamp.spice build/extracted/preamp.merged.spice
+	signoff extract signoff/trim_dac.toml trim_dac
+	for block in latch preamp trim_dac; do $(PYTHON) layout/merged_extraction.py build/extracted/$$block.spice build/extracted/$$block.merged.spice || exit 1; done
 
 # the layout pictures in doc/ are made from the built GDS
 pictures: layout

@@ -3,7 +3,7 @@ mauve-delta datasheet
 
 mauve-delta is a passive, fully differential, second-order sigma-delta modulator on SKY130. It digitises a 500 kHz band at an oversampling ratio of 64 from a 64 MHz clock. The loop filter contains no amplifier. Two cascaded RC integrators of res_high_po resistors and cap_mim_m3_1 capacitors are closed by a 1-bit capacitor DAC, whose packets are charged from the reference and dumped into the chosen side only. The signal path therefore settles near 0.25 V, and every NMOS switch on it turns on from the supply without boosting, as in the lowered-signal-path technique (Sai and Sugimoto, "Design of a 1-V Operational Passive Sigma-Delta Modulator", section III-A).
 
-Every figure in this document comes from ngspice 45 with the kit's models at reltol 1e-4, from the last ``signoff run`` on the tree that carries this file unless a figure names another run. The latch and the preamplifier are drawn, and every bench simulates their extraction, with Magic's wiring capacitance and each transistor's fingers joined into one device. The trim DAC is drawn and signed off alone, but the modulator still simulates its schematic. The other blocks are schematics with estimated wire loads. The real-number model is not built yet, so no figure here comes from the model. ngspice devices are silent in transient, so the SNDR below contains quantization noise, distortion and the simulator's own error, and no device noise, and the comparator noise is an estimate from .noise spectra.
+Every figure in this document comes from ngspice 45 with the kit's models at reltol 1e-4, from the last ``signoff run`` on the tree that carries this file unless a figure names another run. The latch, the preamplifier and the trim DAC are drawn, and every bench simulates their extraction, with Magic's wiring capacitance and each transistor's fingers joined into one device. The other blocks are schematics with estimated wire loads. The real-number model is not built yet, so no figure here comes from the model. ngspice devices are silent in transient, so the SNDR below contains quantization noise, distortion and the simulator's own error, and no device noise, and the comparator noise is an estimate from .noise spectra.
 
 Operating conditions
 --------------------
@@ -313,7 +313,7 @@ The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in 
 
 The stage-1 pair is a cross-quad of 16-finger halves with dummies, the stage-2 pair the same with 20-finger halves, and the two MIM halves are mirrored about the centre line. The stage-1 loads sit between the stage-2 loads, one segment each, with dummy segments at the row's ends. The trim DAC's 127 unit cells sit in a common-centroid array of 8 by 16 with 53 dummies around it, each bit's units placed symmetrically about the centre. The StrongARM input and cross-coupled pairs are mirrored about the middle of the latch with dummies at each end.
 
-The modulator's benches simulate the extracted latch and preamplifier with each transistor's fingers joined into one device, which keeps all of Magic's wiring capacitance and runs the whole modulator several times faster. The drawn trim DAC is not yet in the modulator's benches: its drain wiring leaves memory after a large decision, which makes the 0.5 mV decision after an opposite 50 mV one wrong at ss, 70 C, so the modulator still simulates its schematic (see the design notes).
+The modulator's benches simulate the extracted latch, preamplifier and trim DAC with each transistor's fingers joined into one device, which keeps all of Magic's wiring capacitance and runs the whole modulator several times faster. The trim DAC's steering switches are 1 um long, so that the drain wiring of each bit, up to 274 fF across the array, holds no charge from one decision to the next (see the design notes).
 
 .. image:: preamp_layout.png
 

@@ -179,7 +179,12 @@ The first reset gate released the preamplifier 0.9 ns after p2 fell at ss, 0 C. 
 Memory in the drawn trim DAC
 ----------------------------
 
-With the extracted trim DAC in the quantizer, the 0.5 mV decision after an opposite 50 mV decision came out wrong at ss, 70 C, while 1 mV resolved in 1.87 ns (quantizer_recovery, ss, 70 C, extracted latch and trim DAC). The schematic trim DAC resolves 0.5 mV in 1.80 ns there. The common-centroid array spreads each bit's units over the whole array, so each bit's drain node carries 12 to 274 fF of wiring to its steering switch. The switch works as a cascode at the bit's current, so its source node follows the stage-1 output it feeds, and after a 50 mV decision the node that must rise can only slew at its unit current. At 250 nA a unit that takes several nanoseconds, which leaves a charge that favours the previous decision when the next one is made. The schematic trim DAC with the extracted drain capacitances added alone gives the same wrong decision, and moving bit 6 to the other side (code 63) does not cure it. The drawn trim DAC is signed off in its own configuration, and the modulator simulates the schematic trim DAC until the drain nodes are cascoded next to the switches or the switches move into the array (signoff/pending).
+With the extracted trim DAC in the quantizer, the 0.5 mV decision after an opposite 50 mV decision came out wrong at ss, 70 C, and at 0 C the SR output did not change at all (quantizer_recovery, ss, extracted latch, preamplifier and trim DAC). The common-centroid array spreads each bit's units over the whole array, so each bit's drain node carries 12 to 274 fF of wiring to its steering switch. The switches were 0.35 um long and ran in weak inversion with their drains on the stage-1 outputs, so a 50 mV decision moved the drain nodes by 10 to 25 mV through the switches' output conductance, with the bits on opposite sides moving in opposite directions. The charge that these nodes returned after the reset release favoured the previous decision. The schematic with the extracted drain capacitances to ground gave the same wrong decision, while the same capacitances to pbias alone did not. The switches are now 1 um long at the same width. The drain nodes then move by about 3 mV, the 0.5 mV decision resolves in 3.16 ns with the capacitances in the schematic, and bit 6's drain sits at 0.83 V at ss, 70 C, inside the unit's headroom. Standard-threshold switches at l = 1 um also resolved, but they put the drains 90 mV below vdd, with the unit devices in triode. With the whole quantizer extracted the 0.5 mV decision resolves in 4.32 and 3.34 ns at ss, 0 and 70 C (quantizer_recovery, signoff sim, extracted).
+
+Offset at zero input at ss
+--------------------------
+
+With the extracted latch and preamplifier and the schematic trim DAC, the DC transfer at ss read +0.039 of full scale at zero input, 3.91% against the 3% row, while tt and ff read 0 and 0.0078 (dc_transfer, sign-off run, extracted latch and preamplifier). The quantizer's static trip point at ss was −0.07 mV at code 63 (trip_sweep, ss, extracted), so the offset did not come from the trip point. A zero-input run at ss that recorded B at each strobe showed decisions of both signs over a 0.05 mV band of B near −0.3 mV, so the quantizer had a hysteresis there. The drain nodes of the schematic trim DAC, which carry the unit drains' junctions, kept the charge described in the previous entry, and in an idle pattern near one half that hysteresis moved the bitstream mean. With the longer trim switches and the extracted trim DAC, the same run put every 0 at B below −0.301 mV and every 1 above −0.297 mV, and the DC transfer reads 0, 0 and 0.0078 of full scale at zero input at tt, ss and ff (dc_transfer, signoff sim, extracted latch, preamplifier and trim DAC).
 
 Latch-up spacing in the drawn preamplifier
 ------------------------------------------

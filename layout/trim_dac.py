@@ -20,7 +20,7 @@ DUMMY_TIE = "vdd"
 
 # steering switches (width, fingers) and inverters, as in the schematic
 SWITCH = "pfet_01v8_lvt"
-SWITCH_L = 0.35
+SWITCH_L = 1
 SWITCH_SIZES = {6: (4, 2), 5: (4, 1), 4: (2, 1), 3: (1, 1), 2: (1, 1), 1: (1, 1), 0: (1, 1)}
 INVERTER_P = ("pfet_01v8", 0.84, 0.15)
 INVERTER_N = ("nfet_01v8", 0.42, 0.15)

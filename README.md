@@ -12,7 +12,7 @@ mauve-delta is a fully differential, passive, second-order sigma-delta modulator
 
 ## Results
 
-Every figure below comes from the last run of `signoff run` on this tree, in ngspice 45 with the kit's models at reltol 1e-4, unless the row names another run. The latch and the preamplifier are drawn, and every bench simulates their extraction (Magic's wiring capacitance, with each transistor's fingers joined). The trim DAC is drawn and signed off on its own, but the modulator still simulates its schematic (see signoff/pending). The loop filter, capacitor DAC, clock generator and bias are schematics with estimated wire loads. The real-number model does not exist yet, and rows that are not met, or not built, are listed in `signoff/pending`.
+Every figure below comes from the last run of `signoff run` on this tree, in ngspice 45 with the kit's models at reltol 1e-4, unless the row names another run. The latch, the preamplifier and the trim DAC are drawn, and every bench simulates their extraction (Magic's wiring capacitance, with each transistor's fingers joined). The loop filter, capacitor DAC, clock generator and bias are schematics with estimated wire loads. The real-number model does not exist yet, and rows that are not met, or not built, are listed in `signoff/pending`.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -58,7 +58,7 @@ The machine needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3, a Python w
 | `make tone` | converts a −6 dBFS tone on transistors at typical, prints the SNDR and writes `build/tone/spectrum_tt.png` (about 30 minutes) |
 | `make check` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, and prints the open rows |
 | `make sim BENCH=trim_dac CORNER=ss` | runs one bench at one corner |
-| `make layout` | draws the latch, trim DAC and preamplifier into `build/gds/` and extracts the latch and preamplifier |
+| `make layout` | draws the latch, trim DAC and preamplifier into `build/gds/` and extracts them |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, and dc_transfer at two of them (about an hour) |
 | `make tone-tight` | runs the tone and the trip sweep at reltol 1e-5 (several hours) |
 
