@@ -29,7 +29,7 @@ def main(run_folder, picture):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-140, 5)
-    axes.set_title(f"-6 dBFS tone, transistors (schematic), {found[0].parent.name}: {len(levels)} samples, Hann")
+    axes.set_title(f"-6 dBFS tone, extracted quantizer, {found[0].parent.name}, {len(levels)} samples, Hann")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(picture)

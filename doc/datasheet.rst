@@ -110,30 +110,30 @@ Performance
    * - Bitstream mean at zero input (% FS)
      - within ±3
      - 0.00
-     - 3.91
+     - 0.00
      - 0.78
      - dc_transfer
    * - Gain between ±0.5 FS over nominal
      - 0.75 to 1.25
      - 0.992
      - 0.969
-     - 1.086
+     - 1.078
      - dc_transfer
    * - Shift of the output at +0.25 V over a later 256-cycle window (% FS)
      - none
      - -0.78
-     - -1.56
-     - 0.78
+     - 0.00
+     - 0.00
      - dc_transfer
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
-     - 64.57
+     - 63.20
      - not run
      - not run
      - tone
    * - Latest decision after the strobe while converting (ns)
      - none
-     - 6.64, one decision after the deadline
+     - 2.29
      - not run
      - not run
      - tone
@@ -150,7 +150,7 @@ Performance
      - 64.6
      - loop_noise
 
-The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128. The offset at ss misses its ±3% limit, and the cause is not found yet (signoff/pending). The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The supply current excludes the calibration logic, which is not built yet, and the reference current of about 27 uA. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance (see the design notes).
+The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B moved the mean by 0.039 of full scale at ss (see the design notes). The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The supply current excludes the calibration logic, which is not built yet, and the reference current of about 27 uA. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance (see the design notes).
 
 The spectrum of the tone run at tt is shown below.
 
@@ -170,31 +170,31 @@ The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stag
      - Bench
    * - 0.5 mV resolved after an opposite 50 mV decision, ss 0 C and 70 C (ns)
      - at most 6
-     - 4.25 and 3.12
+     - 4.32 and 3.34
      - quantizer_recovery
    * - Least saturation margin, ss 0 C and 70 C (mV)
      - at least 0
-     - 123.3 and 136.8
+     - 123.2 and 136.6
      - quantizer_recovery
    * - Trim step, smallest to largest at tt, ss and ff (mV)
      - 0.1 to 0.3
-     - 0.203 to 0.211, 0.198 to 0.208, 0.224 to 0.228
+     - 0.200 to 0.210, 0.205 to 0.211, 0.206 to 0.228
      - trim_dac
    * - Signed mean trim step, 30 samples at tt, ss and ff (mV)
      - 0.1 to 0.3, positive
-     - 0.206 to 0.214, 0.203 to 0.210, 0.226 to 0.235
+     - 0.205 to 0.212, 0.204 to 0.212, 0.221 to 0.231
      - calibration
    * - Trim range left beyond the offset, worst of 30 samples at tt, ss and ff (mV)
      - at least 0
-     - 9.10, 7.30, 10.74
+     - 9.02, 7.46, 10.51
      - calibration
    * - Before-trim offset at the quantizer input, sigma of 30 samples at tt, ss and ff (mV)
      - none
-     - 1.64, 1.98, 1.69
+     - 1.64, 1.98, 1.68
      - calibration
    * - Trim step from code 63 to 64, 30 samples at tt, ss and ff (mV)
      - none
-     - 0.117 to 0.270; 0.105 to 0.316; 0.094 to 0.270
+     - 0.164 to 0.246; 0.164 to 0.281; 0.047 to 0.223
      - calibration
    * - Decision reversals along a 0.5 mV sweep across the trip point, tt
      - 0
@@ -214,17 +214,17 @@ The preamplifier is reset from the deadline until p2 has fallen, so every decisi
      - ss
      - ff
    * - Noise at B sampled at the strobe (uV, at most 45)
-     - 83.6
-     - 76.5
-     - 101.4
+     - 83.5
+     - 76.6
+     - 100.7
    * - Stage 1, stage 2, reset switch, latch (uV)
-     - 29.1, 38.4, 8.08, 67.8
+     - 29.1, 38.4, 8.07, 67.8
      - 28.9, 38.8, 10.2, 58.5
-     - 30.8, 40, 6.56, 87.6
+     - 30.9, 39.7, 6.46, 87
    * - 1/f noise at B in 500 kHz (uV)
      - 5.36
      - 6.01
-     - 4.92
+     - 4.89
    * - Window from release to strobe (ns)
      - 7.66
      - 7.49
@@ -232,11 +232,11 @@ The preamplifier is reset from the deadline until p2 has fallen, so every decisi
    * - Stage-1 time constant (ns)
      - 11
      - 13.6
-     - 8.42
+     - 8.35
    * - Stage-1 and total gain at the strobe
      - 2.38, 7.68
-     - 1.98, 6.06
-     - 2.65, 8.71
+     - 1.97, 6.06
+     - 2.66, 8.77
 
 The estimate misses its 45 uV row. The StrongARM's own noise dominates, and the design notes record the designs that were run against the row.
 
@@ -281,7 +281,7 @@ The gap between p1 and p2 exceeds the planned 0.3 to 0.6 ns at ss, because gate 
 Drawn blocks
 ------------
 
-The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in layout/ and pass the kit's KLayout DRC deck and Magic's full rules with zero errors, and LVS with Magic and netgen, in signoff/latch.toml, signoff/preamp.toml and signoff/trim_dac.toml. Each holds one row on the block alone, from its extraction. The latch figures come from the last sign-off run, and the preamplifier and trim DAC figures from their own sign-off runs of the same layouts at trtol = 20, before the default was restored.
+The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in layout/ and pass the kit's KLayout DRC deck and Magic's full rules with zero errors, and LVS with Magic and netgen, in signoff/latch.toml, signoff/preamp.toml and signoff/trim_dac.toml. Each holds one row on the block alone, from its extraction. Their figures come from the last sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +307,9 @@ The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in 
    * - trim DAC
      - 131.70 × 127.28
      - largest departure of a step from the mean step, at most 0.5
-     - 0.0130
-     - 0.0180
-     - 0.0056
+     - 0.0329
+     - 0.0516
+     - 0.0206
 
 The stage-1 pair is a cross-quad of 16-finger halves with dummies, the stage-2 pair the same with 20-finger halves, and the two MIM halves are mirrored about the centre line. The stage-1 loads sit between the stage-2 loads, one segment each, with dummy segments at the row's ends. The trim DAC's 127 unit cells sit in a common-centroid array of 8 by 16 with 53 dummies around it, each bit's units placed symmetrically about the centre. The StrongARM input and cross-coupled pairs are mirrored about the middle of the latch with dummies at each end.
 

@@ -186,6 +186,11 @@ Offset at zero input at ss
 
 With the extracted latch and preamplifier and the schematic trim DAC, the DC transfer at ss read +0.039 of full scale at zero input, 3.91% against the 3% row, while tt and ff read 0 and 0.0078 (dc_transfer, sign-off run, extracted latch and preamplifier). The quantizer's static trip point at ss was −0.07 mV at code 63 (trip_sweep, ss, extracted), so the offset did not come from the trip point. A zero-input run at ss that recorded B at each strobe showed decisions of both signs over a 0.05 mV band of B near −0.3 mV, so the quantizer had a hysteresis there. The drain nodes of the schematic trim DAC, which carry the unit drains' junctions, kept the charge described in the previous entry, and in an idle pattern near one half that hysteresis moved the bitstream mean. With the longer trim switches and the extracted trim DAC, the same run put every 0 at B below −0.301 mV and every 1 above −0.297 mV, and the DC transfer reads 0, 0 and 0.0078 of full scale at zero input at tt, ss and ff (dc_transfer, signoff sim, extracted latch, preamplifier and trim DAC).
 
+Sign-off run time
+-----------------
+
+With the latch, preamplifier and trim DAC extracted, .ci/run on a clean clone took 5174 s of wall time and 430 CPU-minutes on 8 cores, against aims of 30 minutes and 150 CPU-minutes, and neither aim is met. The tone deck starts first and is the critical path at 4923 s. The 119 simulations of the main configuration add up to 444 minutes: the 90 calibration samples 184, the nine DC-transfer levels 156 and the tone 82, with every other bench under 10. The tone and the DC transfer are single transient runs of 2176 and 384 to 640 clock cycles, so only a shorter record or a faster deck shortens them. The tolerance and option trials that would make the deck faster are in the entry on solver options above, and each of them moved the trip point or the trip search.
+
 Latch-up spacing in the drawn preamplifier
 ------------------------------------------
 
@@ -238,7 +243,7 @@ The real-number model will judge SNDR at every corner. Until it exists, the nois
      - 190, 59.4 dB (212, 58.4 dB)
      -
 
-The figures in brackets take the quantization term from the tone at reltol 1e-5. The worst corner is taken as the ss transistors and passives at 70 C, where the loop gain is lowest and the thermal terms highest. There the projection misses 60 dB by 0.6 dB with the 1e-4 tone and by 1.6 dB with the 1e-5 tone. The quantization term moves the worst corner most. It follows the loop coefficients, which the model will retune, and the loop filter and DAC stay schematic for that reason. The comparator term comes next: at the 45 uV of its row the worst corner would gain about 1.1 dB. Halving R2 at a fixed R2·C2 is worth about 0.75 dB by the architecture's estimate. The DAC2 and tracking-resistor noise is not in the table, because ngspice has no periodic noise analysis.
+The figures in brackets take the quantization term from the tone at reltol 1e-5. The last sign-off run gives 63.20 dB at tt with the whole quantizer core extracted (tone, extracted latch, preamplifier and trim DAC), 0.62 dB below the first circuit. Scaled by the same amount, the quantization term moves the projection to 60.5 dB at tt and 59.1 dB at the worst corner with the 1e-4 tone. The worst corner is taken as the ss transistors and passives at 70 C, where the loop gain is lowest and the thermal terms highest. There the projection misses 60 dB by 0.6 dB with the 1e-4 tone and by 1.6 dB with the 1e-5 tone. The quantization term moves the worst corner most. It follows the loop coefficients, which the model will retune, and the loop filter and DAC stay schematic for that reason. The comparator term comes next: at the 45 uV of its row the worst corner would gain about 1.1 dB. Halving R2 at a fixed R2·C2 is worth about 0.75 dB by the architecture's estimate. The DAC2 and tracking-resistor noise is not in the table, because ngspice has no periodic noise analysis.
 
 Tone at a tighter tolerance
 ---------------------------

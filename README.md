@@ -16,18 +16,18 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| dc_offset, bitstream mean at zero input | within ±3% FS | 0.00, 3.91 and 0.78% FS at tt, ss and ff, not met at ss (signoff/pending) | dc_transfer, extracted latch and preamplifier |
-| dc_gain, gain between ±0.5 FS over nominal | 0.75 to 1.25 | 0.992, 0.969 and 1.086 at tt, ss and ff | dc_transfer, extracted latch and preamplifier |
-| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | 64.57 dB, 2048 samples, no device noise, latest decision 6.64 ns after the strobe, 1 late | tone, tt, extracted latch and preamplifier |
-| recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 4.25 ns at 0 C, 3.12 ns at 70 C | quantizer_recovery, ss, extracted latch and preamplifier |
-| recovery_saturation, least saturation margin | at least 0 mV | 123.3 mV at 0 C, 136.8 mV at 70 C | quantizer_recovery, ss, extracted latch and preamplifier |
-| trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.203 to 0.211, 0.198 to 0.208 and 0.224 to 0.228 mV at tt, ss and ff | trim_dac, extracted preamplifier, schematic trim DAC |
-| trim_cover, trim range left beyond the offset | at least 0 mV | 9.10, 7.30 and 10.74 mV, worst of 30 samples at tt, ss and ff | calibration, extracted latch and preamplifier, schematic trim DAC |
-| offset_sigma, before-trim offset (reported) | none | 1.64, 1.98 and 1.69 mV at tt, ss and ff | calibration, as above |
-| supply_current | at most 600 uA | 511 uA at tt, logic not included | supply_current, extracted latch and preamplifier |
-| comparator_noise, sampled at the strobe at B (project row) | at most 45 uV | 83.6, 76.5 and 101.4 uV at tt, ss and ff, not met | comparator_noise, estimate from .noise, extracted latch and preamplifier |
+| dc_offset, bitstream mean at zero input | within ±3% FS | 0.00, 0.00 and 0.78% FS at tt, ss and ff | dc_transfer, extracted latch, preamplifier and trim DAC |
+| dc_gain, gain between ±0.5 FS over nominal | 0.75 to 1.25 | 0.992, 0.969 and 1.078 at tt, ss and ff | dc_transfer, extracted latch, preamplifier and trim DAC |
+| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | 63.20 dB, 2048 samples, no device noise, latest decision 2.29 ns after the strobe, none late | tone, tt, extracted latch, preamplifier and trim DAC |
+| recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 4.32 ns at 0 C, 3.34 ns at 70 C | quantizer_recovery, ss, extracted latch, preamplifier and trim DAC |
+| recovery_saturation, least saturation margin | at least 0 mV | 123.2 mV at 0 C, 136.6 mV at 70 C | quantizer_recovery, ss, extracted latch, preamplifier and trim DAC |
+| trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.200 to 0.210, 0.205 to 0.211 and 0.206 to 0.228 mV at tt, ss and ff | trim_dac, extracted preamplifier and trim DAC |
+| trim_cover, trim range left beyond the offset | at least 0 mV | 9.02, 7.46 and 10.51 mV, worst of 30 samples at tt, ss and ff | calibration, extracted latch, preamplifier and trim DAC |
+| offset_sigma, before-trim offset (reported) | none | 1.64, 1.98 and 1.68 mV at tt, ss and ff | calibration, as above |
+| supply_current | at most 600 uA | 511 uA at tt, logic not included | supply_current, extracted latch, preamplifier and trim DAC |
+| comparator_noise, sampled at the strobe at B (project row) | at most 45 uV | 83.5, 76.6 and 100.7 uV at tt, ss and ff, not met | comparator_noise, estimate from .noise, extracted latch, preamplifier and trim DAC |
 | cal_short_residual, input-referred with ±0.5 V applied (project row) | at most 0.5 mV | 0.210, 0.321 and 0.169 mV, worst of 0, 27 and 70 C | cal_short, schematic loop filter |
-| trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.206 to 0.214, 0.203 to 0.210 and 0.226 to 0.235 mV over 30 samples at tt, ss and ff | calibration |
+| trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.205 to 0.212, 0.204 to 0.212 and 0.221 to 0.231 mV over 30 samples at tt, ss and ff | calibration |
 | trip_monotonic, reversals across the trip point (project row) | 0 | 0 at tt | trip_sweep |
 | drawn latch, preamplifier and trim DAC | zero DRC errors, LVS match | all three pass, with their own rows met at tt, ss and ff | signoff run on signoff/latch.toml, preamp.toml, trim_dac.toml |
 | cal_offset, cal_clocks, sndr, model_agreement, logic rows | see the specification | not measured: the model and the calibration logic are not built | none |
