@@ -179,12 +179,12 @@ The first reset gate released the preamplifier 0.9 ns after p2 fell at ss, 0 C. 
 Memory in the drawn trim DAC
 ----------------------------
 
-With the extracted trim DAC in the quantizer, the 0.5 mV decision after an opposite 50 mV decision came out wrong at ss, 70 C, and at 0 C the SR output did not change at all (quantizer_recovery, ss, extracted latch, preamplifier and trim DAC). The common-centroid array spreads each bit's units over the whole array, so each bit's drain node carries 12 to 274 fF of wiring to its steering switch. The switches were 0.35 um long and ran in weak inversion with their drains on the stage-1 outputs, so a 50 mV decision moved the drain nodes by 10 to 25 mV through the switches' output conductance, with the bits on opposite sides moving in opposite directions. The charge that these nodes returned after the reset release favoured the previous decision. The schematic with the extracted drain capacitances to ground gave the same wrong decision, while the same capacitances to pbias alone did not. The switches are now 1 um long at the same width. The drain nodes then move by about 3 mV, the 0.5 mV decision resolves in 3.16 ns with the capacitances in the schematic, and bit 6's drain sits at 0.83 V at ss, 70 C, inside the unit's headroom. Standard-threshold switches at l = 1 um also resolved, but they put the drains 90 mV below vdd, with the unit devices in triode. With the whole quantizer extracted the 0.5 mV decision resolves in 4.32 and 3.34 ns at ss, 0 and 70 C (quantizer_recovery, signoff sim, extracted).
+With the extracted trim DAC in the quantizer, the 0.5 mV decision after an opposite 50 mV decision came out wrong at ss, 70 C, and at 0 C the SR output did not change at all (quantizer_recovery, ss, extracted latch, preamplifier and trim DAC). The common-centroid array spreads each bit's units over the whole array, so each bit's drain node carries 12 to 274 fF of wiring to its steering switch. The switches were 0.35 um long and ran in weak inversion with their drains on the stage-1 outputs, so a 50 mV decision moved the drain nodes by 10 to 25 mV through the switches' output conductance, with the bits on opposite sides moving in opposite directions. The charge that these nodes returned after the reset release favoured the previous decision. The schematic trim DAC with the extracted drain capacitances to ground gave the same wrong decision, while the same capacitances to pbias alone did not (quantizer_recovery deck at ss, 70 C, run outside signoff with the extracted latch and preamplifier and the schematic trim DAC with those capacitances added). The switches are now 1 um long at the same width. In the same deck the drain nodes then move by about 3 mV, the 0.5 mV decision resolves in 3.16 ns, and bit 6's drain sits at 0.83 V, inside the unit's headroom. Standard-threshold switches at l = 1 um also resolved, but they put the drains 90 mV below vdd, with the unit devices in triode. With the whole quantizer extracted the 0.5 mV decision resolves in 4.32 and 3.34 ns at ss, 0 and 70 C (quantizer_recovery, signoff sim, extracted).
 
 Offset at zero input at ss
 --------------------------
 
-With the extracted latch and preamplifier and the schematic trim DAC, the DC transfer at ss read +0.039 of full scale at zero input, 3.91% against the 3% row, while tt and ff read 0 and 0.0078 (dc_transfer, sign-off run, extracted latch and preamplifier). The quantizer's static trip point at ss was −0.07 mV at code 63 (trip_sweep, ss, extracted), so the offset did not come from the trip point. A zero-input run at ss that recorded B at each strobe showed decisions of both signs over a 0.05 mV band of B near −0.3 mV, so the quantizer had a hysteresis there. The drain nodes of the schematic trim DAC, which carry the unit drains' junctions, kept the charge described in the previous entry, and in an idle pattern near one half that hysteresis moved the bitstream mean. With the longer trim switches and the extracted trim DAC, the same run put every 0 at B below −0.301 mV and every 1 above −0.297 mV, and the DC transfer reads 0, 0 and 0.0078 of full scale at zero input at tt, ss and ff (dc_transfer, signoff sim, extracted latch, preamplifier and trim DAC).
+With the extracted latch and preamplifier and the schematic trim DAC, the DC transfer at ss read +0.039 of full scale at zero input, 3.91% against the 3% row, while tt and ff read 0 and 0.0078 (dc_transfer, sign-off run, extracted latch and preamplifier). The quantizer's static trip point at ss was −0.07 mV at code 63 (trip_sweep, ss, extracted), so the offset did not come from the trip point. A zero-input copy of the dc_transfer deck at ss, run outside signoff with B recorded at each strobe, showed decisions of both signs over a 0.05 mV band of B near −0.3 mV, so the quantizer had a hysteresis there. The drain nodes of the schematic trim DAC, which carry the unit drains' junctions, kept the charge described in the previous entry, and in an idle pattern near one half that hysteresis moved the bitstream mean. With the longer trim switches and the extracted trim DAC, the same run put every 0 at B below −0.301 mV and every 1 above −0.297 mV, and the DC transfer reads 0, 0 and 0.0078 of full scale at zero input at tt, ss and ff (dc_transfer, signoff sim, extracted latch, preamplifier and trim DAC).
 
 Sign-off run time
 -----------------
