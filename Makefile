@@ -3,10 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: setup test check signoff tone tone-tight sim crossings clean
+.PHONY: setup test check signoff tone tone-tight supply-logic sim crossings flow plots clean
 
 setup:
-	@for tool in ngspice signoff stdbuf; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice signoff stdbuf iverilog vvp yosys openroad sta; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT does not hold sky130A"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -14,7 +14,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # each run's wall and cpu time, and for the main configuration the length of every simulation
-signoff: setup layout
+signoff: setup layout flow
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "== signoff run $$config"; start=$$(date +%s); \
@@ -36,11 +36,23 @@ tone-tight: setup layout
 	signoff sim benches/tone_tight.toml tone --corner tt --out build/tone-tight -j 1
 	signoff sim benches/tone_tight.toml trip_sweep --corner tt --out build/trip-tight -j 1
 
-sim: setup layout
+supply-logic: setup layout flow
+	signoff sim benches/supply_logic.toml supply_current --corner tt --out build/supply-logic -j 1
+
+sim: setup layout flow
 	signoff sim signoff/mauve_delta.toml $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH) -j 2
 
 crossings: setup layout
 	bash benches/crossings.sh
+
+# the calibration logic through the stock OpenROAD flow, into build/flow
+flow:
+	@test -n "$$FLOW_HOME" && test -f "$$FLOW_HOME/Makefile" || { echo "FLOW_HOME does not hold the OpenROAD flow scripts"; exit 1; }
+	bash flow/run_flow.sh
+
+# the datasheet's plots from the last run of the main configuration
+plots:
+	$(PYTHON) doc/plots.py build/signoff/mauve_delta doc
 
 .PHONY: layout pictures
 layout:

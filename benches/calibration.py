@@ -2,8 +2,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from analysis import ngspice, trip  # noqa: E402
+import model  # noqa: E402
+import model_parameters  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 15.625e-9
@@ -16,6 +19,8 @@ NEAR_STEPS = 11
 NEAR_CODES = (63, 64)
 CYCLES = 2
 COMMON_MODE = 0.25
+# differential DC at the input while the short is closed, through its measured residual
+MODEL_INPUTS = (0.0, 0.5, -0.5)
 
 
 def code_lines(code, vdd):
@@ -102,6 +107,20 @@ def main():
     figures = trip.calibration_figures(trips, {code: NEAR_SPAN if code in NEAR_CODES else SPAN for code in CODES})
     for name, value in figures.items():
         print(f"{name} = {value * 1e3:.5f}")
+
+    # the model with the logic at this sample's trip points
+    fixed = {f"trip_code{code}": trips[code] for code in CODES}
+    parameters, checks, _ = model_parameters.measure(env, parts=model_parameters.LOOP + ("comparator",), fixed=fixed)
+    # the loop filter's own mismatch with the short closed, which the matched model leaves out
+    print(f"short_offset_mv = {checks['short_offset_mv']:.4f}")
+    seed = int(env["seed"] or 1)
+    for index, volts in enumerate(MODEL_INPUTS):
+        found = model.calibrate(parameters, env["dir"] / f"model{index}", vdc=volts, seed=seed + index)
+        if not found["done"]:
+            raise ngspice.SimulationError(f"the calibration logic never finished at {volts:+.1f} V")
+        print(f"* model and logic at {volts:+.1f} V: code {found['code']}")
+        print(f"offset_mv = {found['offset_mv']:.4f}")
+        print(f"clocks = {found['clocks']}")
 
 
 if __name__ == "__main__":

@@ -288,8 +288,8 @@ def release_window(plus, minus, vdd):
     return time, responses[0], responses[1], float(np.mean(integration)), vth
 
 
-def main():
-    env = ngspice.signoff_environment()
+def measure(env):
+    """Every comparator noise figure at the corner of env, as printed by main()."""
     folder = env["dir"]
     vdd = env["vdd"]
 
@@ -343,7 +343,12 @@ def main():
         "gain1_settled": settled,
         "integration_ps": integration * 1e12,
     }
-    for name, value in figures.items():
+    return figures
+
+
+def main():
+    env = ngspice.signoff_environment()
+    for name, value in measure(env).items():
         print(f"{name} = {value:.5g}")
 
 

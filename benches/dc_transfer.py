@@ -5,6 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from analysis import ngspice, transfer  # noqa: E402
+import model  # noqa: E402
+import model_parameters  # noqa: E402
 import modulator  # noqa: E402
 
 LEVELS = (-0.25, 0.0, 0.25)
@@ -38,6 +40,16 @@ def main():
     print(f"offset_pct = {transfer.offset_pct(counted[0.0]):.4f}")
     print(f"gain = {transfer.gain([(level, bits) for level, bits in counted.items() if level], modulator.FULL_SCALE):.4f}")
     print(f"settle_shift_pct = {transfer.worst_shift(shifts):.4f}")
+
+    # model at the same levels, noiseless, from the same start
+    path, _, _, _ = model_parameters.write(env, parts=("loop", "dac", "quantizer"), fixed={"comparator_noise": 0.0})
+    transistor = {level: transfer.normalised_output(bits) for level, bits in counted.items()}
+    modelled = {}
+    for index, level in enumerate(LEVELS):
+        bits = model.run(path, env["dir"] / "model", vdc=level, cycles=COUNT, settle=SETTLE, name=f"level{index}")
+        modelled[level] = transfer.normalised_output(bits)
+        print(f"* model {level:+.3f} V: output {modelled[level]:+.4f}")
+    print(f"model_error_pct = {model.error_pct(modelled, transistor):.4f}")
 
 
 if __name__ == "__main__":

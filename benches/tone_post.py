@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from analysis import bitstream, spectrum  # noqa: E402
+from analysis import bitstream, ngspice, spectrum  # noqa: E402
+import model  # noqa: E402
+import model_parameters  # noqa: E402
 
 PERIOD = 15.625e-9
 SETTLE = 128
@@ -14,6 +17,15 @@ RECORD = 2048
 TONE_CYCLES = 5
 BAND_HZ = 500e3
 DEADLINE = PERIOD / 2
+AMPLITUDE = 0.25
+CODE = 64
+
+
+def model_record(env):
+    """The model, noiseless, on the deck's stimulus and record, with its parameters measured here."""
+    path, _, _, _ = model_parameters.write(env, parts=("loop", "dac", "quantizer"), fixed={"comparator_noise": 0.0})
+    tone = (AMPLITUDE, TONE_CYCLES / (RECORD * PERIOD), SETTLE * PERIOD)
+    return model.run(path, env["dir"] / "model", trim=CODE, tone=tone, cycles=RECORD, settle=SETTLE + 1, name="tone")
 
 
 def main():
@@ -23,7 +35,8 @@ def main():
     instants = (SETTLE + 1 + np.arange(RECORD)) * PERIOD + PERIOD / 2
     bits = bitstream.sample_bits(times, dout, instants, vdd)
     band_bins = int(BAND_HZ * RECORD * PERIOD)
-    print(f"sndr_db = {spectrum.sndr_db(spectrum.bitstream_levels(bits), TONE_CYCLES, band_bins):.3f}")
+    sndr = spectrum.sndr_db(spectrum.bitstream_levels(bits), TONE_CYCLES, band_bins)
+    print(f"sndr_db = {sndr:.3f}")
 
     times, (strobe, split) = bitstream.read_columns(folder / "decision.txt", 2)
     rises = bitstream.first_crossings(times, strobe, (SETTLE + np.arange(RECORD)) * PERIOD, vdd / 2, PERIOD / 2)
@@ -33,6 +46,12 @@ def main():
     print(f"latest_decision_ns = {np.nanmax(delays) * 1e9:.4f}")
     print(f"late_decisions = {late}")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
+
+    modelled = model_record(ngspice.signoff_environment())
+    np.savetxt(folder / "model_bits.txt", modelled, fmt="%d")
+    model_sndr = spectrum.sndr_db(spectrum.bitstream_levels(modelled), TONE_CYCLES, band_bins)
+    print(f"model_sndr_db = {model_sndr:.3f}")
+    print(f"model_gap_db = {model.gap_db(model_sndr, sndr):.3f}")
 
 
 if __name__ == "__main__":

@@ -77,6 +77,15 @@ let step_max_mv = 1e3 * vecmax(step)
 let trip_lo_mv = 1e3 * trip[0]
 let trip_hi_mv = 1e3 * trip[127]
 print step_min_mv step_max_mv trip_lo_mv trip_hi_mv
+
+* trip point of each code in volts, read by doc/plots.py
+echo "code trip_v" > trip_points.txt
+let code = 0
+while code < 128
+  let point = trip[code]
+  echo "$&code $&point" >> trip_points.txt
+  let code = code + 1
+end
 .endc
 
 .end

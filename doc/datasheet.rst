@@ -3,7 +3,9 @@ mauve-delta datasheet
 
 mauve-delta is a passive, fully differential, second-order sigma-delta modulator on SKY130. It digitises a 500 kHz band at an oversampling ratio of 64 from a 64 MHz clock. The loop filter contains no amplifier. Two cascaded RC integrators of res_high_po resistors and cap_mim_m3_1 capacitors are closed by a 1-bit capacitor DAC, whose packets are charged from the reference and dumped into the chosen side only. The signal path therefore settles near 0.25 V, and every NMOS switch on it turns on from the supply without boosting, as in the lowered-signal-path technique (Sai and Sugimoto, "Design of a 1-V Operational Passive Sigma-Delta Modulator", section III-A).
 
-Every figure in this document comes from ngspice 45 with the kit's models at reltol 1e-4, from the last ``signoff run`` on the tree that carries this file unless a figure names another run. The latch, the preamplifier and the trim DAC are drawn, and every bench simulates their extraction, with Magic's wiring capacitance and each transistor's fingers joined into one device. The other blocks are schematics with estimated wire loads. The real-number model is not built yet, so no figure here comes from the model. ngspice devices are silent in transient, so the SNDR below contains quantization noise, distortion and the simulator's own error, and no device noise, and the comparator noise is an estimate from .noise spectra.
+The quantizer is a two-stage preamplifier, a PMOS-input StrongARM latch, a NOR SR latch and a deadline latch. A 7-bit current DAC in the first preamplifier stage trims the quantizer offset. At power-up the calibration logic shorts the input and searches the trim code, and then hands the modulator over to the input.
+
+Transistor figures come from ngspice 45 with the kit's models at reltol 1e-4, in the last ``signoff run`` of signoff/mauve_delta.toml unless a figure names another run. In the tables, "extracted core" means that the latch, the preamplifier and the trim DAC are simulated from their extraction (Magic's wiring capacitance, each transistor's fingers joined into one device) and the other blocks from their schematics with estimated wire loads. "Schematic" means that every block of the bench is a schematic. "Model" means the real-number model in Icarus, with the calibration logic where a row says so. ngspice devices are silent in transient, so a transistor SNDR contains quantization noise, distortion and the simulator's own error and no device noise, and the comparator noise is an estimate from .noise spectra.
 
 Operating conditions
 --------------------
@@ -28,10 +30,13 @@ Operating conditions
    * - Clock
      - 64 MHz, vdd levels
 
-The corners are tt (1.35 V, 27 C), ss (1.26 V, 0 C, high resistors and capacitors) and ff (1.44 V, 70 C, low resistors and capacitors).
+The corners are tt (1.35 V, 27 C), ss (1.26 V, 0 C, high resistors and capacitors) and ff (1.44 V, 70 C, low resistors and capacitors). Mismatch is sampled with 30 fixed seeds at each corner.
 
 Ports
 -----
+
+Modulator
+~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +55,7 @@ Ports
      - analog input
    * - clk
      - input
-     - clock, rising edge starts the cycle
+     - clock, the rising edge starts the cycle
    * - trim6 to trim0
      - input
      - quantizer trim code, trim6 the MSB
@@ -62,12 +67,42 @@ Ports
      - decision frozen at the falling edge of clk, held for one period
    * - dout
      - output
-     - bit retimed on the rising edge of clk
+     - bit retimed on the rising edge of clk by a sky130_fd_sc_hd__dfxtp_1
 
 bit is 1 when the input is positive, so the mean of dout is (1 + vdiff/FS)/2. A higher trim code moves the quantizer's trip point down by about 0.2 mV at the quantizer input, and so raises the ones density of dout. The calibration bench measures that sense as a signed step on the transistor quantizer at every corner.
 
-Timing
-------
+Calibration logic
+~~~~~~~~~~~~~~~~~
+
+The calibration logic is the SystemVerilog module ``calibration`` in rtl/calibration.sv, synthesised to sky130_fd_sc_hd by the kit's stock OpenROAD flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - the 64 MHz clock of the modulator
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - dout
+     - input
+     - modulator output, retimed on the rising edge of clk
+   * - trim[6:0]
+     - output
+     - trim code to trim6 to trim0 of the modulator, trim[6] the MSB
+   * - cal_short
+     - output
+     - to cal_short of the modulator, high during reset and through the search
+   * - done
+     - output
+     - high once the code is kept and the input is released
+
+Clock timing
+------------
 
 .. list-table::
    :header-rows: 1
@@ -93,10 +128,75 @@ Timing
      - 7.49
      - 7.65
 
-The preamplifier reset starts at the deadline and is released only after p2 has fallen, so the right plates have left B before the preamplifier integrates again. The strobe waits about 1 ns into p2 to lengthen that window. The figures come from comparator_noise and from transients of the clock generator on the schematic.
+The preamplifier reset starts at the deadline and is released only after p2 has fallen, so the right plates have left B before the preamplifier integrates again. The strobe waits about 1 ns into p2 to lengthen that window. The figures come from comparator_noise (extracted core) and from transients of the clock generator on the schematic.
 
-Performance
+Calibration
 -----------
+
+The search runs once after every release of rst_n. cal_short is held high from reset to the end of the search, so the loop sees only the residual of the input that the short lets through (at most 0.5 mV, see Calibration short) and the loop common mode settles before the first count. The logic then binary-searches the 7-bit code from trim[6] down to trim[0]. Each step sets the bit under test on top of the bits already decided, and the first trial code is 64. It waits 64 clocks for the loop to settle and counts the ones of dout over the next 4096 clocks. A count above 2048 means that the code is too high, and the bit is cleared again. Of the seven codes counted, the logic keeps the one whose count lies nearest 2048, drives it on trim, lowers cal_short and raises done. It then gates its own clock, and trim stays constant until the next reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks from the release of rst_n (nominal)
+     - cal_short
+     - done
+   * - reset
+     - before the release
+     - high
+     - low
+   * - step 1, trim[6] under test, code 64
+     - 0 to 4,160 (64 settling, 4096 counted)
+     - high
+     - low
+   * - steps 2 to 7, trim[5] to trim[0]
+     - 4,160 to 29,120, 4,160 a step
+     - high
+     - low
+   * - code kept, input released, clock gated
+     - 29,120 plus a few, at most 30,000
+     - low
+     - high
+
+With a 0.2 mV step, the offset left after calibration is expected near 0.2 mV, and the residual that the short lets through adds to it. The quantizer offset appears at the modulator input nearly one to one, because at DC the loop forces the mean of B onto the quantizer's trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Bench
+   * - Failed checks of the self-checking bench around the model
+     - 0
+     - not measured yet
+     - logic_bench, model with the logic
+   * - Outputs unknown after reset in Icarus
+     - 0
+     - not measured yet
+     - logic_bench
+   * - Routing DRC violations after the stock OpenROAD flow
+     - 0
+     - not measured yet
+     - logic_flow
+   * - Worst setup slack at the slow and fast corners, 5% derate (ns)
+     - at least 0
+     - not measured yet
+     - logic_flow
+   * - Worst hold slack at the slow and fast corners, 5% derate (ns)
+     - at least 0
+     - not measured yet
+     - logic_flow
+
+These rows run at one corner, because an RTL simulation bears on no process corner and the flow times its own slow and fast Liberty corners. The offset after calibration and the clocks to done of every mismatch sample are in the results below.
+
+.. image:: calibrated_offset.png
+
+The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit.
+
+Results
+-------
 
 .. list-table::
    :header-rows: 1
@@ -106,60 +206,98 @@ Performance
      - tt
      - ss
      - ff
-     - Bench
+     - Bench, netlist
    * - Bitstream mean at zero input (% FS)
      - within ±3
      - 0.00
      - 0.00
      - 0.78
-     - dc_transfer
+     - dc_transfer, extracted core
    * - Gain between ±0.5 FS over nominal
      - 0.75 to 1.25
      - 0.992
      - 0.969
      - 1.078
-     - dc_transfer
+     - dc_transfer, extracted core
    * - Shift of the output at +0.25 V over a later 256-cycle window (% FS)
      - none
      - -0.78
      - 0.00
      - 0.00
-     - dc_transfer
+     - dc_transfer, extracted core
+   * - Model DC transfer against the transistors', largest difference (% FS)
+     - at most 2.5
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - dc_transfer, model and extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
      - 63.20
      - not run
      - not run
-     - tone
+     - tone, extracted core
    * - Latest decision after the strobe while converting (ns)
-     - none
+     - at most 7 (stretch)
      - 2.29
      - not run
      - not run
-     - tone
-   * - Supply current while converting (uA)
+     - tone, extracted core
+   * - SNDR, −6 dBFS tone in 500 kHz, with noise (dB)
+     - at least 60
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - sndr, model
+   * - Stretch SNDR, the same run (dB)
+     - at least 66 (stretch)
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - sndr, model
+   * - Offset after calibration, every mismatch sample (mV)
+     - within ±2.5
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - calibration, model with the logic
+   * - Clocks from the release of reset to done, every mismatch sample
+     - at most 30,000
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - calibration, model with the logic
+   * - Supply current while converting, logic included (uA)
      - at most 600
-     - 511
+     - not measured yet (511 without the logic)
      - not run
      - not run
-     - supply_current
+     - supply_current, extracted core
    * - Resistor noise of the loop filter and sources in 500 kHz, at the input (uV)
-     - none
+     - at most 95 (stretch)
      - 77.3
      - 93.3
      - 64.6
-     - loop_noise
+     - loop_noise, schematic
 
-The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B moved the mean by 0.039 of full scale at ss (see the design notes). The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The supply current excludes the calibration logic, which is not built yet, and the reference current of about 27 uA. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance (see the design notes).
+The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128 at −0.25, 0 and +0.25 V. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B once moved the mean by 0.039 of full scale at ss. The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The model runs the same inputs at the same corner, with the parameters of that corner.
 
-The spectrum of the tone run at tt is shown below.
+The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current at 511 uA was measured before the calibration logic existed, and it excludes the reference current of about 27 uA.
+
+Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending until the loop filter and DAC are retuned.
 
 .. image:: spectrum_tt.png
+
+The spectrum is the tone run's record at tt (tone, extracted core) beside the model's record of the same stimulus, each with its SNDR from the tone bench's own measurement (Hann window, tone in bin 5, band up to bin 16).
+
+.. image:: dc_transfer.png
+
+The DC transfer plot gives the normalised output of the transistors (dc_transfer, extracted core) and of the model at tt, ss and ff against the ideal line, and the departure of each point from that line.
 
 Quantizer
 ---------
 
-The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stage 1 carries 300 uA with a 640/0.7 um pair on 2.5 kOhm loads, and stage 2 carries 100 uA with a 400/0.5 um pair on 5 kOhm loads, which hold its outputs near 0.25 V. Two crossed 23 um MIM capacitors set the stage-1 time constant just above the window from the reset release to the strobe. The trim DAC's unit cells are 3/12 um and carry about 240 nA at tt, scaled with the stage-1 tail.
+The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stage 1 carries 300 uA with a 640/0.7 um pair on 2.5 kOhm loads, and stage 2 carries 100 uA with a 400/0.5 um pair on 5 kOhm loads, which hold its outputs near 0.25 V. Two crossed 23 um MIM capacitors set the stage-1 time constant just above the window from the reset release to the strobe. The trim DAC's unit cells are 3/12 um and carry about 240 nA at tt, scaled with the stage-1 tail. A step of the trim code is 2·Iu/gm1 at the quantizer input.
 
 .. list-table::
    :header-rows: 1
@@ -167,39 +305,49 @@ The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stag
    * - Figure
      - Limit
      - Result
-     - Bench
+     - Bench, netlist
    * - 0.5 mV resolved after an opposite 50 mV decision, ss 0 C and 70 C (ns)
      - at most 6
      - 4.32 and 3.34
-     - quantizer_recovery
+     - quantizer_recovery, extracted core
    * - Least saturation margin, ss 0 C and 70 C (mV)
      - at least 0
      - 123.2 and 136.6
-     - quantizer_recovery
+     - quantizer_recovery, extracted core
    * - Trim step, smallest to largest at tt, ss and ff (mV)
      - 0.1 to 0.3
      - 0.200 to 0.210, 0.205 to 0.211, 0.206 to 0.228
-     - trim_dac
+     - trim_dac, preamplifier and trim DAC extracted
    * - Signed mean trim step, 30 samples at tt, ss and ff (mV)
      - 0.1 to 0.3, positive
      - 0.205 to 0.212, 0.204 to 0.212, 0.221 to 0.231
-     - calibration
+     - calibration, extracted core
    * - Trim range left beyond the offset, worst of 30 samples at tt, ss and ff (mV)
      - at least 0
      - 9.02, 7.46, 10.51
-     - calibration
+     - calibration, extracted core
    * - Before-trim offset at the quantizer input, sigma of 30 samples at tt, ss and ff (mV)
      - none
      - 1.64, 1.98, 1.68
-     - calibration
-   * - Trim step from code 63 to 64, 30 samples at tt, ss and ff (mV)
+     - calibration, extracted core
+   * - Largest before-trim offset of 30 samples at tt, ss and ff (mV)
      - none
-     - 0.164 to 0.246; 0.164 to 0.281; 0.047 to 0.223
-     - calibration
+     - −4.11, −5.61, −3.70
+     - calibration, extracted core
+   * - Trim step from code 63 to 64, 30 samples at tt, ss and ff (mV)
+     - 0.1 to 0.3 (stretch)
+     - 0.164 to 0.246, 0.164 to 0.281, 0.047 to 0.223 (missed at ff)
+     - calibration, extracted core
    * - Decision reversals along a 0.5 mV sweep across the trip point, tt
      - 0
      - 0
-     - trip_sweep
+     - trip_sweep, extracted core
+
+The step from code 63 to 64 falls under 0.1 mV in one sample at ff (0.047 mV). No binding row judges that step, and it is printed as a stretch row.
+
+.. image:: trim_steps.png
+
+The plot gives the 127 steps between neighbouring trim codes at the quantizer input at tt, ss and ff (trim_dac, preamplifier and trim DAC extracted), each the difference of the trip points of two codes, with the 0.1 and 0.3 mV limits.
 
 Comparator noise
 ----------------
@@ -209,14 +357,14 @@ The preamplifier is reset from the deadline until p2 has fallen, so every decisi
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (comparator_noise, extracted core)
      - tt
      - ss
      - ff
    * - Noise at B sampled at the strobe (uV, at most 45)
-     - 83.5
-     - 76.6
-     - 100.7
+     - 83.5 (unmet)
+     - 76.6 (unmet)
+     - 100.7 (unmet)
    * - Stage 1, stage 2, reset switch, latch (uV)
      - 29.1, 38.4, 8.07, 67.8
      - 28.9, 38.8, 10.2, 58.5
@@ -238,7 +386,7 @@ The preamplifier is reset from the deadline until p2 has fallen, so every decisi
      - 1.97, 6.06
      - 2.66, 8.77
 
-The estimate misses its 45 uV row. The StrongARM's own noise dominates, and the design notes record the designs that were run against the row.
+The estimate misses the project's 45 uV row at every corner, and the 35 uV stretch row as well. The StrongARM's own noise dominates. Three designs were run against the row and are recorded in the design notes, and the row stands open in signoff/pending.
 
 Calibration short
 -----------------
@@ -251,7 +399,7 @@ Capacitor DAC
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (cap_dac, schematic)
      - tt
      - ss
      - ff
@@ -263,7 +411,7 @@ Capacitor DAC
      - 3.84
      - 4.70
      - 3.00
-   * - Packet delivered by the end of the window, over Cd1·(V_L + V_A)
+   * - Packet delivered by the end of the window, over Cd1·(V_L + V_A) (at least 0.999)
      - 0.99994
      - 0.99970
      - 0.99994
@@ -278,17 +426,79 @@ Capacitor DAC
 
 The gap between p1 and p2 exceeds the planned 0.3 to 0.6 ns at ss, because gate delays grow by about 2.6 times from ff to cold ss. It costs no row, and its only effect, a shorter charge window, is in the gain at ss.
 
+Real-number model
+-----------------
+
+The model is the SystemVerilog module ``mauve_delta_model`` in model/mauve_delta_model.sv. It steps the two-node RC ladder of each side (source resistance, Rin, C1, R2 and C2) from one clock phase to the next with its exact discrete-time solution. At the strobe the quantizer compares B with the trip point of the present trim code. At the deadline the DAC1 and DAC2 packets are dumped into the chosen side, and a decision that the latch time constant puts after the deadline keeps the previous bit. dout is retimed on the rising edge of clk as the kit flip-flop does. While cal_short is high, only the fraction cal_residual of the differential input reaches the loop. With noise switched on, the model adds the comparator noise at each strobe, the thermal noise of the resistors and the kT/C noise of the DAC capacitors, from seeded generators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 64 MHz clock, made by the testbench
+   * - trim[6:0]
+     - input
+     - trim code, trim[6] the MSB
+   * - cal_short
+     - input
+     - while high, only the short's residual of the differential input reaches the loop
+   * - dout
+     - output
+     - the decision, retimed on the rising edge of clk
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plusarg
+     - Meaning
+   * - +parameters=PATH
+     - parameter file, one "name value" pair a line in SI units
+   * - +vdc=VOLTS
+     - differential DC input, 0 when absent
+   * - +amplitude=VOLTS, +frequency=HZ, +start=SECONDS
+     - differential peak, frequency and start time of a sine input
+   * - +noise=0 or 1, +seed=N
+     - noise off or on, and the seed of its generators
+
+The parameters are read at time zero, and a missing or unparsed name stops the run with $fatal. Every parameter of a judged run comes from block simulations of the same corner in the same sign-off run, and the quantizer's trip points come from the same mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Taken from
+   * - Loop filter resistors and capacitors
+     - the loop filter elements at the corner's resistor and capacitor models
+   * - DAC1 and DAC2 packets
+     - the packet measured with the right plate dumping into a node held at the real V_A
+   * - trip_code0, trip_code63, trip_code64, trip_code127
+     - the trip search of the calibration bench on the transistor quantizer (extracted core), in volts at the quantizer input. The model interpolates linearly between codes 0 and 63 and between codes 64 and 127, and a higher code gives a lower trip point.
+   * - Strobe, deadline and latch time constant
+     - the clock generator and latch timing at the corner
+   * - cal_residual
+     - the calibration short with its input applied
+   * - Comparator noise
+     - the comparator_noise estimate at the corner
+   * - Resistor and kT/C noise
+     - the element values and the temperature of the corner
+
+model/nominal.parameters holds the architecture's start values and an ideal quantizer, whose trip points are −(code − 63.5)·0.2 mV. No figure in this datasheet comes from it.
+
 Drawn blocks
 ------------
 
-The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in layout/ and pass the kit's KLayout DRC deck and Magic's full rules with zero errors, and LVS with Magic and netgen, in signoff/latch.toml, signoff/preamp.toml and signoff/trim_dac.toml. Each holds one row on the block alone, from its extraction. Their figures come from the last sign-off run.
+The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in layout/ and pass the kit's KLayout DRC deck and Magic's full rules with zero errors, and LVS with Magic and netgen, in signoff/latch.toml, signoff/preamp.toml and signoff/trim_dac.toml. Each holds one row on the block alone, from its extraction, and the figures below come from the last sign-off run of each.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Size (um)
-     - Row on the block alone
+     - Row on the block alone, extracted
      - tt
      - ss
      - ff
@@ -313,10 +523,12 @@ The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in 
 
 The stage-1 pair is a cross-quad of 16-finger halves with dummies, the stage-2 pair the same with 20-finger halves, and the two MIM halves are mirrored about the centre line. The stage-1 loads sit between the stage-2 loads, one segment each, with dummy segments at the row's ends. The trim DAC's 127 unit cells sit in a common-centroid array of 8 by 16 with 53 dummies around it, each bit's units placed symmetrically about the centre. The StrongARM input and cross-coupled pairs are mirrored about the middle of the latch with dummies at each end.
 
-The modulator's benches simulate the extracted latch, preamplifier and trim DAC with each transistor's fingers joined into one device, which keeps all of Magic's wiring capacitance and runs the whole modulator several times faster. The trim DAC's steering switches are 1 um long, so that the drain wiring of each bit, up to 274 fF across the array, holds no charge from one decision to the next (see the design notes).
+The modulator's benches simulate the extracted latch, preamplifier and trim DAC with each transistor's fingers joined into one device, which keeps all of Magic's wiring capacitance and runs the whole modulator several times faster. The trim DAC's steering switches are 1 um long, so that the drain wiring of each bit, up to 274 fF across the array, holds no charge from one decision to the next.
 
 .. image:: preamp_layout.png
 
 .. image:: latch_layout.png
 
 .. image:: trim_dac_layout.png
+
+The pictures are rendered from the drawn GDS by ``make pictures``. The plots in this datasheet are made from the output of a sign-off run by ``python3 doc/plots.py build/signoff/mauve_delta doc``.

@@ -209,7 +209,7 @@ The first extraction coupled prst 4.5 fF to s1n but 3.0 fF to s1p, and s1p to ou
 SNDR projection before the model
 --------------------------------
 
-The real-number model will judge SNDR at every corner. Until it exists, the noise at the input of a −6 dBFS tone (177 mV rms) is projected from measured terms, each named with its run. The comparator noise at B is counted one to one at the input, as in the architecture's budget. The loop shapes it like quantization noise, so this is an upper figure.
+The real-number model will judge SNDR at every corner. Until it exists, the noise at the input of a −6 dBFS tone (177 mV rms) is projected from measured terms, each named with its run. The comparator noise at B is counted one to one at the input, as in the architecture's budget, and the loop was expected to shape it like quantization noise, which would make this an upper figure. The model later showed it to be a lower one (see SNDR on the model).
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +249,100 @@ Tone at a tighter tolerance
 ---------------------------
 
 make tone-tight ran the first circuit's tone deck at reltol 1e-5 with the default trtol (tone, tt, schematic, 2 h 39 min on one core). It gave 61.60 dB against 63.82 dB at reltol 1e-4 on the same stimulus and record, and the latest decision came 1.24 ns after the strobe with no late decision. The tighter run is 2.2 dB lower, so the 2 dB gap between the first circuit's tone and the time-stepped estimate is not solver error that a tighter tolerance removes. The solver error at 1e-4 may instead have raised the SNDR, or the two bitstreams may have settled into different quantization patterns, which a 2048-cycle record with about 12 noise bins in band scatters by about ±1 dB. One record cannot tell these apart, and the model will be compared with the transistors on the tone deck's exact stimulus. The trip sweep at 1e-5 found the trip point at 0.0498 mV, the same as at 1e-4 with or without trtol = 20.
+
+SNDR on the model
+-----------------
+
+The sndr bench runs the real-number model with its noise over 65536 samples, with a −6 dBFS tone of 151 cycles (147.46 kHz) at code 64. Its parameters come from block simulations of the same corner: the schematic loop filter, DAC, clock generator and bias, and the extracted preamplifier, trim DAC and latch. The first runs gave 57.88, 56.85 and 56.83 dB at tt, ss and ff against the 60 dB row (sndr, signoff sim at each corner, model). Each noise source was then run alone against the noiseless record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - uV rms at the input
+     - tt
+     - ss
+     - ff
+   * - Quantization and distortion (noiseless SQNR)
+     - 98 (65.12 dB)
+     - 137 (62.20 dB)
+     - 137 (62.22 dB)
+   * - Comparator, 83.5, 76.6 and 100.7 uV at B
+     - 185
+     - 172
+     - 233
+   * - Rin, source and R2
+     - 93
+     - 107
+     - 55
+   * - DAC kT/C
+     - 22
+     - 0
+     - 33
+
+The parts are taken in quadrature against the noiseless run, so they interact and are approximate (at ss the kT/C run came out slightly above the noiseless one). The projection above counted the comparator noise one to one at the input and took that as an upper figure. The model shows the opposite. Noise at B reaches the input through the inverse of the input-to-B transfer, which rises toward the band edge, and it also lowers the effective gain of the 1-bit quantizer. 20 uV at B costs 19 uV at the input, 45 uV costs 85 uV, and 83.5 uV costs about 180 uV (sndr scans on the model at tt). The plan's budget does not hold at any corner. The ss corner loses a further 1.5 dB to its slower first integrator (Rin·C1 of 2.54 us against 2.05 us at tt): with the tt values of Rin and C1 in the ss parameter set, the model's SNDR rises from 58.8 to 60.3 dB at 45 uV of comparator noise.
+
+Three retunes of the loop filter and DAC were tried on the model at the measured comparator noise, two seeds each (scans of the sndr bench's parameter sets, run outside signoff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - None
+     - 57.7, 58.5
+     - 56.8
+     - 56.5, 56.9
+   * - Cd2 ×1.5
+     - 58.4
+     - 55.9, 57.1
+     - 59.3
+   * - Cd2 ×2
+     - 58.2, 57.7
+     - 55.5, 55.8
+     - 59.5, 59.7
+   * - R2 ×2 with C2 ×0.5
+     - not run
+     - 55.1, 56.1
+     - 59.7, 58.8
+
+None reaches 60 dB at every corner, and each lowers ss, the worst corner. With the comparator at its 45 uV, Cd2 ×1.15 gives 61.1 to 61.4 dB at tt and 60.3 to 60.4 dB at ff but still 58.7 to 59.0 dB at ss. The row therefore needs both a comparator at or below 45 uV and loop coefficients that follow the RC corner, and the loop filter and DAC were left as they are. The sndr row stays open in signoff/pending with these three attempts, and the project row sqnr holds the noiseless model to 60 dB at every corner, so that the loop itself is watched.
+
+Model against the transistor tone
+---------------------------------
+
+The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. The project row model_gap (1 dB) passes on this record, but it can fail on another record for the same circuit. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
+
+Model run time
+--------------
+
+The first model took 98 s in Icarus for 65536 cycles with a sine and noise, because its tasks were automatic and it drew a Gaussian on every sub-step. Static tasks, one matrix exponential for each kind of segment and one resistor-noise draw for each segment brought it to 13 to 18 s.
+
+Packet measurement
+------------------
+
+The operating point charges the first DAC packet fully (245 fC against 149 fC at tt), so the parameter bench measures the second positive cycle and the negative one after it. A 5 ps transient of the quantizer failed with "timestep too small" at the second falling clock edge, so the timing runs stop at 1.45 periods and take the deadline from the first cycle. In the combined loop-filter deck, ``setplot noise2`` named the wrong plot, because plot numbers follow the analyses before it, and the integrated noise is read from the current plot. At ss the undumped DAC1 side gives about 4.5 fC back into A every period, so the fitted charge of the undumped side is −17.9 fF times V_A (+0.46 fF at tt, +7.3 fF at ff). The model takes it as measured. Its cause was not traced.
+
+Short offset from the loop filter's mismatch
+--------------------------------------------
+
+The model's calibration short first passed 0.0039 of the input, ten times what the cal_short row measures, and a ±0.5 V input moved the calibrated code by 12 steps. The mismatch sample also draws the loop filter. With the short closed, the two second halves of Rin differ by about 0.7% in tt sample 1, so they drive 35 nA into the loop whatever the input, at both signs alike. The residual is now taken from the difference of the two signs, which matches cal_short, and the rest is printed as calibration.short_offset_mv (1.78 mV in tt sample 1, run outside signoff with that sample's header). The model's two sides are matched, so cal_offset does not contain this offset, nor the open filter's own Rin mismatch. No row measures the offset left at the input with the loop filter's mismatch on transistors, and the finding is listed in signoff/pending.
+
+Calibration logic timing at the slow corner
+-------------------------------------------
+
+The first RTL counted, took the distance from half, compared and decided in one clock, and missed setup by 20.2 ns at ss_n40C_1v28, where one flip-flop and a few gates take most of the 15.6 ns period. A first pipelined version still missed by 7 ns. The counters now carry through registers, the distance is taken from the count of zeros when the ones lie below half, so no subtractor is needed, the step timer is an LFSR, and the comparison runs in two registered stages. Each step takes six clocks more than 64 + 4096, and done comes 29,164 clocks after the release of reset (logic_bench and calibration, model with logic). In Icarus 13, ``$isunknown`` returned 1 for known outputs at a few clock edges during reset, which gave a false unknown_outputs of 5. The testbench tests ``(^{trim, cal_short, done}) !== 1'bx`` instead.
+
+Trim steps for the datasheet
+----------------------------
+
+A ``print`` of the 128 trip points in batch mode repeats its header about every 60 lines, and ``wrdata`` of a vector made by ``let`` outside an analysis writes no usable scale. The trim_dac deck therefore echoes each code's trip point into trip_points.txt.
+
+Supply current with the calibration logic
+-----------------------------------------
+
+benches/supply_current.py converts the flow's routed netlist (497 cells, of which about 390 carry devices) into instances of the kit's cell SPICE, wires it beside the modulator with its own supply and starts its registers in the calibrated state by .ic on their storage nodes. At tt the whole converting transient had not finished after signoff's 30 minutes, and a 40 ns transient of the logic alone, run outside signoff, had not left ngspice's set-up after 105 s with 2.3 GB in use. The cause was not traced. The bench is kept as make supply-logic, and the supply_current row is still measured by its deck without the logic (listed in signoff/pending).
 
 Crossings
 ---------

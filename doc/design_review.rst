@@ -61,17 +61,17 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - A Cd1 drawn at half its value moves full scale to about 0.35 V, and the −6 dBFS tone gives no worse SNDR, so that planted fault would catch nothing.
      - minor
      - The circuit fault that moves a model figure swaps DAC2's dump enables.
-     - The swapped-enable fault on the sndr row, planted once the model exists (listed in signoff/pending).
+     - The planted fault tests/faults/dac2_enables_swapped.patch. The model takes DAC2's packet sign from its own cap_dac simulation, and the project row sqnr, the noiseless model on the sndr bench, falls to 39 dB at tt with it.
    * - 11
      - The calibration short sat across inp and inn behind the 1 kOhm sources. A 100 Ohm short left 11.9 mV of a 0.25 V input at the loop, the search trimmed it in as offset, and a full-scale input ran the trim out of range.
      - cal_offset whenever the input is driven at power-up
      - Each Rin is split into equal halves and the short sits across the midpoints, sized for at most 0.5 mV at the modulator input with ±0.5 V applied.
-     - cal_short bench at tt, ss and ff, project row cal_short_residual. The calibration on the model with ±0.5 V applied waits for the model (signoff/pending).
+     - cal_short bench at tt, ss and ff, project row cal_short_residual. calibration runs the model with the logic at 0, +0.5 and −0.5 V through the short's residual measured in the same run, for every sample, rows cal_offset and cal_clocks.
    * - 12
      - The sense of the trim was never fixed. With opposite senses in circuit and logic every row passes, and on silicon a 3 mV offset sends the search the wrong way.
      - cal_offset on silicon
      - A higher code moves the trip point down and raises the ones density. The search lowers the code when its count lies above 2048.
-     - calibration prints the signed trim_step_mv of every sample at tt, ss and ff, project row trim_sense. The logic bench and the search-sign fault wait for the logic (signoff/pending).
+     - calibration prints the signed trim_step_mv of every sample at tt, ss and ff, project row trim_sense, and the model takes that sample's trip points. logic_bench runs the logic around the model, and the planted fault tests/faults/search_sign.patch fails it.
    * - 13
      - Comparator noise was judged as steady-state .noise, but the preamplifier is reset each cycle and strobed a few nanoseconds after its release, so the loop sees more.
      - sndr, which transient benches cannot see
@@ -86,7 +86,7 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - The noise budget closed at typical, but the quantization term grows as the gain falls and the thermal terms grow with temperature, so the worst corner decides the 60 dB row.
      - sndr at the worst corner
      - The budget is closed at the worst corner. R2 is the largest thermal term and the loop filter and DAC stay schematic, so they can still be retuned.
-     - The SNDR projection in the design notes. The sndr row on the model waits for the model (signoff/pending).
+     - sndr on the model at tt, ss and ff. It is not met, and the design notes record the noise parts and three retunes of the loop (signoff/pending).
    * - 16
      - More stage-1 current lowers the noise but either breaks the supply row, when the trim units scale with the tail, or pulls the trim step under 0.1 mV when they do not.
      - supply_current or trim_step_min
@@ -96,7 +96,7 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - A 2048-cycle record leaves about 12 noise bins in band, so one transistor record scatters by about ±1 dB, and no row compared the model with the transistors.
      - sndr judged on an unchecked model
      - The model runs the tone deck's exact stimulus and record, and the difference is a project row. The tone is run once at a tenfold tighter tolerance to separate solver error from circuit effects.
-     - make tone-tight, recorded in the design notes. The model row waits for the model (signoff/pending).
+     - Project row model_gap on the tone post, and make tone-tight, both recorded in the design notes.
    * - 18
      - CI took 49 minutes against a 30-minute aim, and make crossings called a script that did not exist.
      - CI aim, crossings not run

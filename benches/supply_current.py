@@ -1,0 +1,222 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from analysis import ngspice  # noqa: E402
+import gate_netlist  # noqa: E402
+import modulator  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+FLOW_RESULTS = ROOT / "build" / "flow" / "results" / "sky130hd" / "calibration" / "base"
+VDIFF = 0.1
+STEP = 0.5e-9
+STOP = 3e-6
+AVERAGE_FROM = 1e-6
+LOGIC = "xlogic"
+CLOCK_GATE = "clock_gate"
+MARGIN = 0.1
+
+# registers after the last step, with the search's data-dependent ones at their reset values
+AFTER_CALIBRATION = {
+    "reset_sync": 0b11,
+    "dout_sample": 0,
+    "timer": 1,
+    "counting": 0,
+    "post": 0,
+    "ones": 0,
+    "zeros": 0,
+    "ones_carry": 0,
+    "zeros_carry": 0,
+    "above": 0,
+    "distance": 0,
+    "nibble_less": 0,
+    "nibble_equal": 0,
+    "closer": 0,
+    "bit_mask": 0b0000001,
+    "best_code": 64,
+    "best_distance": 0xFFF,
+    "trim": 64,
+    "cal_short": 0,
+    "done": 1,
+}
+
+# expected level of each watched node, 1 for high
+WATCHED = {
+    "done": 1,
+    "cal_short": 0,
+    **{f"trim{bit}": (64 >> bit) & 1 for bit in range(modulator.TRIM_BITS)},
+    "gated_clk": 0,
+}
+
+
+class SupplyError(RuntimeError):
+    pass
+
+
+def register_state(bits, registers=AFTER_CALIBRATION, enable=0):
+    """0 or 1 for every register bit that the netlist holds, and the clock gate's latched enable."""
+    state = {CLOCK_GATE: enable}
+    for bit in bits:
+        if bit == CLOCK_GATE:
+            continue
+        match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", bit)
+        if not match or match.group(1) not in registers:
+            raise SupplyError(f"no state after calibration is given for register {bit}")
+        index = int(match.group(2) or 0)
+        state[bit] = (registers[match.group(1)] >> index) & 1
+    return state
+
+
+def kit_files():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SupplyError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    library = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    files = (library / "spice" / "sky130_fd_sc_hd.spice", library / "verilog" / "sky130_fd_sc_hd__blackbox.v")
+    for path in files:
+        if not path.is_file():
+            raise SupplyError(f"the kit file {path} is missing")
+    return files
+
+
+def logic_netlist(netlist_text, results=FLOW_RESULTS):
+    """The routed calibration logic as kit cell instances, its cell definitions and its module."""
+    verilog, layout = results / "6_final.v", results / "6_final.def"
+    for path in (verilog, layout):
+        if not path.is_file():
+            raise SupplyError(f"{path} is missing; the logic flow (flow/run_flow.sh) makes it")
+    spice, blackbox = kit_files()
+    library = gate_netlist.read_subcircuits(spice.read_text())
+    module = gate_netlist.parse_verilog(verilog.read_text())
+    conversion = gate_netlist.convert(module, library, gate_netlist.read_directions(blackbox.read_text()),
+                                      gate_netlist.physical_cells(layout.read_text()))
+    defined = gate_netlist.subcircuit_names(netlist_text)
+    return conversion, gate_netlist.definitions(library, conversion.cells, defined), module
+
+
+def logic_instance(conversion):
+    connections = {"clk": "clk", "dout": "dout", "cal_short": "cal_short", "done": "done", "rst_n": "vdd_logic",
+                   "vpwr": "vdd_logic", "vgnd": "0",
+                   **{f"trim_{bit}": f"trim{bit}" for bit in range(modulator.TRIM_BITS)}}
+    missing = [port for port in conversion.ports if port not in connections]
+    if missing:
+        raise SupplyError(f"the logic has ports that the bench does not wire: {', '.join(missing)}")
+    return f"{LOGIC} {' '.join(connections[port] for port in conversion.ports)} {conversion.name}"
+
+
+def watched_node(name):
+    return f"{LOGIC}.{name}" if name == "gated_clk" else name
+
+
+def ic_lines(values, per_line=4):
+    items = [f"v({node})={volts:g}" for node, volts in values.items()]
+    return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
+def deck(env, conversion, cells, logic_ic):
+    vdd = env["vdd"]
+    vicm = float(env["vicm"])
+    window = f"from={AVERAGE_FROM} to={STOP}"
+    probes = " ".join(f"v({watched_node(name)})" for name in WATCHED)
+    lines = [
+        "* supply current while converting, calibration logic included",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        *cells,
+        *conversion.lines,
+        *modulator.top_level(),
+        f"vsupply vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        f"vreference vref_source 0 {float(env['vref'])}",
+        "rreference vref_source vref 10",
+        f"vinp inp_source 0 {vicm + VDIFF / 2}",
+        f"vinn inn_source 0 {vicm - VDIFF / 2}",
+        "rsourcep inp_source inp 1k",
+        "rsourcen inn_source inn 1k",
+        f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {modulator.PERIOD / 2 - 100e-12} {modulator.PERIOD})",
+        "rclock clk_source clk 50",
+        "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
+        "cdout dout 0 5f",
+        logic_instance(conversion),
+        *modulator.initial_lines(),
+        *ic_lines(logic_ic),
+        ".control",
+        "set num_threads=1",
+        f"save vsupply#branch vlogic#branch vreference#branch {probes}",
+        f"tran {STEP} {STOP}",
+        f"meas tran supply_avg avg i(vsupply) {window}",
+        f"meas tran logic_avg avg i(vlogic) {window}",
+        f"meas tran reference_avg avg i(vreference) {window}",
+        *[f"meas tran {name}_min min v({watched_node(name)}) from=0 to={STOP}" for name in WATCHED],
+        *[f"meas tran {name}_max max v({watched_node(name)}) from=0 to={STOP}" for name in WATCHED],
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def levels(text, names=WATCHED):
+    """Lowest and highest voltage of every watched node over the whole transient."""
+    return {name: (ngspice.measured(text, f"{name}_min"), ngspice.measured(text, f"{name}_max")) for name in names}
+
+
+def state_failures(found, vdd, expected=WATCHED, margin=MARGIN):
+    """Every watched node that left its expected level at any time of the run."""
+    failures = []
+    for name, high in expected.items():
+        if name not in found:
+            failures.append(f"{name} was not measured")
+            continue
+        low_volts, high_volts = found[name]
+        if high and low_volts < (1 - margin) * vdd:
+            failures.append(f"{name} fell to {low_volts:.3f} V")
+        if not high and high_volts > margin * vdd:
+            failures.append(f"{name} rose to {high_volts:.3f} V")
+    return failures
+
+
+def currents(text):
+    """Supply figures in uA, each drawn from its source while converting."""
+    figures = {
+        "modulator_ua": -ngspice.measured(text, "supply_avg") * 1e6,
+        "logic_ua": -ngspice.measured(text, "logic_avg") * 1e6,
+        "iref_ua": -ngspice.measured(text, "reference_avg") * 1e6,
+    }
+    for name, value in figures.items():
+        if not value > 0:
+            raise SupplyError(f"{name} is {value:.4g}, but every source must deliver current")
+    figures["idd_ua"] = figures["modulator_ua"] + figures["logic_ua"]
+    return figures
+
+
+def main():
+    env = ngspice.signoff_environment()
+    conversion, cells, module = logic_netlist(Path(env["netlist"]).read_text())
+    bits = [gate_netlist.state_key(instance) for instance, _ in conversion.storage]
+    logic_ic = gate_netlist.initial_conditions(module, conversion, register_state(bits), LOGIC, env["vdd"])
+    for cell, count in sorted(conversion.left_out.items()):
+        print(f"* left out, no devices: {cell} x{count}")
+    for cell, count in sorted(conversion.added.items()):
+        print(f"* placed on the logic supply only: {cell} x{count}")
+
+    text = ngspice.run(deck(env, conversion, cells, logic_ic), env["dir"], "supply")
+    found = levels(text)
+    for name, (low_volts, high_volts) in found.items():
+        print(f"* {name}: {low_volts:.4f} to {high_volts:.4f} V")
+    failures = state_failures(found, env["vdd"])
+    if failures:
+        raise SupplyError("the calibrated state did not hold: " + "; ".join(failures))
+
+    figures = currents(text)
+    print(f"* modulator {figures['modulator_ua']:.2f} uA, logic {figures['logic_ua']:.3f} uA")
+    print(f"idd_ua = {figures['idd_ua']:.2f}")
+    print(f"logic_ua = {figures['logic_ua']:.3f}")
+    print(f"iref_ua = {figures['iref_ua']:.2f}")
+
+
+if __name__ == "__main__":
+    main()

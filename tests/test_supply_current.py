@@ -1,0 +1,256 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import gate_netlist  # noqa: E402
+import supply_current  # noqa: E402
+from analysis import ngspice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.35
+
+
+@pytest.fixture(scope="module")
+def kit():
+    spice, blackbox = supply_current.kit_files()
+    return gate_netlist.read_subcircuits(spice.read_text()), gate_netlist.read_directions(blackbox.read_text())
+
+
+def counter(text=None):
+    return gate_netlist.parse_verilog(text if text is not None else (CASES / "supply_logic.v").read_text())
+
+
+def converted(kit, text=None, physical=True):
+    library, directions = kit
+    placed = gate_netlist.physical_cells((CASES / "supply_logic.def").read_text()) if physical else None
+    module = counter(text)
+    return module, gate_netlist.convert(module, library, directions, placed)
+
+
+def instance_lines(conversion):
+    return {line.split()[0]: line.split()[1:] for line in conversion.lines[1:-1]}
+
+
+# conversion of a known netlist
+
+def test_ports_are_bit_blasted_from_the_msb(kit):
+    _, conversion = converted(kit)
+    assert conversion.lines[0] == ".subckt counter q_1 q_0 clk en rst_n vpwr vgnd"
+    assert conversion.ports[-2:] == ["vpwr", "vgnd"]
+    assert conversion.lines[-1] == ".ends counter"
+
+
+def test_pins_follow_the_kit_subckt_order(kit):
+    _, conversion = converted(kit)
+    lines = instance_lines(conversion)
+    assert lines["xcount_0__DFF_PN0_"] == ["gclk", "next0", "rst_n", "vgnd", "vgnd", "vpwr", "vpwr", "count_0",
+                                           "sky130_fd_sc_hd__dfrtp_1"]
+    assert lines["xclock_gate"] == ["clk", "en", "vgnd", "vgnd", "vpwr", "vpwr", "gclk", "sky130_fd_sc_hd__dlclkp_1"]
+    assert lines["x_1_"] == ["count_0", "vgnd", "vgnd", "vpwr", "vpwr", "next0", "sky130_fd_sc_hd__inv_1"]
+    assert lines["xoutput1"] == ["count_1", "vgnd", "vgnd", "vpwr", "vpwr", "q_1", "sky130_fd_sc_hd__buf_4"]
+
+
+def test_open_outputs_get_their_own_nodes(kit):
+    _, conversion = converted(kit)
+    lines = instance_lines(conversion)
+    assert lines["xtie"][4] == "high"
+    assert lines["xtie"][5] == "tie_LO_open"
+    assert lines["x_2_"][6] == "_2__COUT_open"
+
+
+def test_placed_cells_without_devices_are_left_out_and_decaps_kept(kit):
+    _, conversion = converted(kit)
+    assert dict(conversion.left_out) == {"sky130_fd_sc_hd__fill_1": 2, "sky130_fd_sc_hd__tapvpwrvgnd_1": 1}
+    assert dict(conversion.added) == {"sky130_fd_sc_hd__decap_3": 1}
+    assert instance_lines(conversion)["xphysical_decap_0"] == ["vgnd", "vgnd", "vpwr", "vpwr", "sky130_fd_sc_hd__decap_3"]
+
+
+def test_definitions_skip_cells_already_defined(kit):
+    library, _ = kit
+    _, conversion = converted(kit)
+    texts = gate_netlist.definitions(library, conversion.cells, {"sky130_fd_sc_hd__dfrtp_1"})
+    names = [text.split()[1] for text in texts]
+    assert "sky130_fd_sc_hd__dfrtp_1" not in names
+    assert "sky130_fd_sc_hd__dlclkp_1" in names and "sky130_fd_sc_hd__decap_3" in names
+    assert all(text.startswith(".subckt") and text.rstrip().endswith(".ends") for text in texts)
+
+
+def test_missing_cell_fails(kit):
+    text = (CASES / "supply_logic.v").read_text().replace("sky130_fd_sc_hd__inv_1", "nokit_inv_1")
+    with pytest.raises(gate_netlist.GateNetlistError, match="nokit_inv_1"):
+        converted(kit, text)
+
+
+def test_unknown_pin_fails(kit):
+    text = (CASES / "supply_logic.v").read_text().replace(".Y(next0)", ".Z(next0)")
+    with pytest.raises(gate_netlist.GateNetlistError, match="no signal pin Z"):
+        converted(kit, text)
+
+
+def test_unconnected_input_fails(kit):
+    text = (CASES / "supply_logic.v").read_text().replace("(.A(high),\n    .B(high));", "(.A(high));")
+    with pytest.raises(gate_netlist.GateNetlistError, match="input B of spare"):
+        converted(kit, text)
+
+
+@pytest.mark.parametrize("line", [" assign q[0] = en;\n", " wire [1:0 broken;\n", " always @(posedge clk) ;\n",
+                                  " sky130_fd_sc_hd__inv_1 bad (.A(en) .Y(next0));\n", " wire # ;\n"])
+def test_unparsed_line_fails(line):
+    text = (CASES / "supply_logic.v").read_text().replace("endmodule", line + "endmodule")
+    with pytest.raises(gate_netlist.GateNetlistError):
+        counter(text)
+
+
+def test_undeclared_net_fails():
+    text = (CASES / "supply_logic.v").read_text().replace(".D(sum1)", ".D(sum2)")
+    with pytest.raises(gate_netlist.GateNetlistError, match="sum2"):
+        counter(text)
+
+
+def test_unclosed_module_fails():
+    text = (CASES / "supply_logic.v").read_text().replace("endmodule", "")
+    with pytest.raises(gate_netlist.GateNetlistError):
+        counter(text)
+
+
+def test_placed_cell_count_must_match_the_def():
+    text = (CASES / "supply_logic.def").read_text().replace("COMPONENTS 13", "COMPONENTS 14")
+    with pytest.raises(gate_netlist.GateNetlistError, match="declared"):
+        gate_netlist.physical_cells(text)
+
+
+# storage state
+
+def test_initial_conditions_set_slave_and_latch_nodes(kit):
+    module, conversion = converted(kit)
+    state = {"count[0]": 1, "count[1]": 0, "clock_gate": 0}
+    values = gate_netlist.initial_conditions(module, conversion, state, "xlogic", VDD)
+    assert values["xlogic.xcount_0__DFF_PN0_.a_1108_47#"] == VDD
+    assert values["xlogic.xcount_0__DFF_PN0_.a_1283_21#"] == 0
+    assert values["xlogic.xcount_1__DFF_PN0_.a_1108_47#"] == 0
+    assert values["xlogic.xcount_1__DFF_PN0_.a_1283_21#"] == VDD
+    assert values["xlogic.xclock_gate.a_642_307#"] == 0
+    assert values["xlogic.xclock_gate.a_476_413#"] == VDD
+
+
+def test_storage_nodes_exist_in_the_kit(kit):
+    library, _ = kit
+    for cell, nodes in gate_netlist.STORAGE.items():
+        assert all(f" {node} " in library[cell]["text"] for node in nodes), cell
+
+
+def test_flip_flop_without_known_storage_nodes_fails(kit):
+    text = (CASES / "supply_logic.v").read_text().replace(
+        "sky130_fd_sc_hd__dfrtp_1 \\count[1]", "sky130_fd_sc_hd__dfrbp_1 \\count[1]")
+    with pytest.raises(gate_netlist.GateNetlistError, match="dfrbp_1"):
+        converted(kit, text)
+
+
+def test_missing_register_state_fails(kit):
+    module, conversion = converted(kit)
+    with pytest.raises(gate_netlist.GateNetlistError, match="count\\[1\\]"):
+        gate_netlist.initial_conditions(module, conversion, {"count[0]": 1, "clock_gate": 0}, "xlogic", VDD)
+
+
+def test_inverted_flip_flop_output_fails(kit):
+    text = (CASES / "supply_logic.v").read_text().replace(".Q(\\count[1] )", ".Q(sum1)")
+    text = text.replace(".D(sum1)", ".D(\\count[1] )")
+    module, conversion = converted(kit, text)
+    with pytest.raises(gate_netlist.GateNetlistError, match="count\\[1\\]"):
+        gate_netlist.initial_conditions(module, conversion, {"count[0]": 1, "count[1]": 0, "clock_gate": 0},
+                                        "xlogic", VDD)
+
+
+def test_register_state_after_calibration():
+    bits = ["trim[6]", "trim[5]", "trim[0]", "done", "cal_short", "bit_mask[0]", "bit_mask[6]", "timer[0]",
+            "timer[1]", "reset_sync[1]", "clock_gate"]
+    state = supply_current.register_state(bits)
+    assert state == {"trim[6]": 1, "trim[5]": 0, "trim[0]": 0, "done": 1, "cal_short": 0, "bit_mask[0]": 1,
+                     "bit_mask[6]": 0, "timer[0]": 1, "timer[1]": 0, "reset_sync[1]": 1, "clock_gate": 0}
+
+
+def test_register_state_of_an_unknown_register_fails():
+    with pytest.raises(supply_current.SupplyError, match="spare"):
+        supply_current.register_state(["trim[6]", "spare[0]"])
+
+
+def test_held_state_passes():
+    found = supply_current.levels((CASES / "supply_state_hold.log").read_text())
+    assert supply_current.state_failures(found, VDD) == []
+
+
+def test_flipped_bit_fails():
+    found = supply_current.levels((CASES / "supply_state_flip.log").read_text())
+    assert supply_current.state_failures(found, VDD) == ["trim3 rose to 1.310 V"]
+
+
+@pytest.mark.parametrize("name, low, high, message", [
+    ("done", 0.6, 1.35, "done fell to 0.600 V"),
+    ("gated_clk", 0.0, 1.2, "gated_clk rose to 1.200 V"),
+    ("trim6", 0.05, 1.35, "trim6 fell to 0.050 V"),
+    ("cal_short", 0.0, 0.7, "cal_short rose to 0.700 V"),
+])
+def test_each_watched_node_is_judged(name, low, high, message):
+    found = supply_current.levels((CASES / "supply_state_hold.log").read_text())
+    found[name] = (low, high)
+    assert supply_current.state_failures(found, VDD) == [message]
+
+
+def test_unmeasured_node_fails():
+    found = supply_current.levels((CASES / "supply_state_hold.log").read_text())
+    del found["trim0"]
+    assert supply_current.state_failures(found, VDD) == ["trim0 was not measured"]
+
+
+def test_truncated_record_fails():
+    with pytest.raises(ngspice.SimulationError):
+        supply_current.levels((CASES / "supply_state_truncated.log").read_text())
+
+
+# currents
+
+def test_currents_add_both_supplies():
+    figures = supply_current.currents((CASES / "supply_state_hold.log").read_text())
+    assert figures["modulator_ua"] == pytest.approx(511.0)
+    assert figures["logic_ua"] == pytest.approx(2.0)
+    assert figures["idd_ua"] == pytest.approx(513.0)
+    assert figures["iref_ua"] == pytest.approx(30.0)
+
+
+def test_currents_missing_source_fails():
+    with pytest.raises(ngspice.SimulationError, match="logic_avg"):
+        supply_current.currents((CASES / "supply_state_truncated.log").read_text())
+
+
+def test_current_into_a_source_fails():
+    text = (CASES / "supply_state_hold.log").read_text().replace("-2.00000e-06", "2.00000e-06")
+    with pytest.raises(supply_current.SupplyError, match="logic_ua"):
+        supply_current.currents(text)
+
+
+def test_bench_wires_every_logic_port(kit):
+    _, conversion = converted(kit)
+    with pytest.raises(supply_current.SupplyError, match="q_1"):
+        supply_current.logic_instance(conversion)
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "nokit"))
+    with pytest.raises(supply_current.SupplyError, match="nokit"):
+        supply_current.kit_files()
+
+
+def test_missing_flow_results_fail(tmp_path):
+    with pytest.raises(supply_current.SupplyError, match="6_final"):
+        supply_current.logic_netlist("", results=tmp_path)
+
+
+def test_no_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(supply_current.SupplyError, match="PDK_ROOT"):
+        supply_current.kit_files()

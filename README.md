@@ -51,14 +51,16 @@ A bit of 1 means that the input was positive, and the mean of dout is (1 + vdiff
 
 ## Use
 
-The machine needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3, a Python with the klayout module in `PYTHON_EXE`, and the sign-off command `signoff`. Each make target installs the Python packages that it needs (numpy, scipy, matplotlib, pytest).
+The machine needs ngspice, Icarus Verilog (iverilog and vvp), Yosys, OpenROAD with OpenSTA (sta), the OpenROAD flow scripts in `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3, a Python with the klayout module in `PYTHON_EXE`, and the sign-off command `signoff`. Each make target installs the Python packages that it needs (numpy, scipy, matplotlib, pytest).
 
 | Command | What it does |
 |---|---|
-| `make tone` | converts a −6 dBFS tone on transistors at typical, prints the SNDR and writes `build/tone/spectrum_tt.png` (about 30 minutes) |
+| `make tone` | converts a −6 dBFS tone on transistors at typical, prints the SNDR and writes `build/tone/spectrum_tt.png` (about 75 minutes) |
 | `make check` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, and prints the open rows |
 | `make sim BENCH=trim_dac CORNER=ss` | runs one bench at one corner |
 | `make layout` | draws the latch, trim DAC and preamplifier into `build/gds/` and extracts them |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` (about 4 minutes) |
+| `make plots` | remakes the datasheet's plots in `doc/` from the last `signoff run` of the main configuration |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, and dc_transfer at two of them (about an hour) |
 | `make tone-tight` | runs the tone and the trip sweep at reltol 1e-5 (several hours) |
 
@@ -71,9 +73,13 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top level `mauve_delta.spice` |
+| `model/` | the real-number SystemVerilog model of the modulator, its two testbench tops and its nominal parameters |
+| `rtl/` | the calibration logic, `calibration.sv` |
+| `tb/` | the self-checking testbench of the calibration logic around the model |
+| `flow/` | the OpenROAD flow configuration and constraints of the calibration logic, and its figures' bench |
 | `layout/` | one klayout.db script for each drawn block, the shared device-drawing helpers, and the finger-joining step for the extracted netlists |
 | `benches/` | ngspice decks and the Python command benches |
-| `analysis/` | measurement code (spectrum, bitstream, transfer, trip points, sampled noise, run times) |
+| `analysis/` | measurement code (spectrum, decimation, bitstream, transfer, trip points, sampled noise, run times) |
 | `tests/` | unit tests of the measurement code and the benches, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open rows |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review and design notes, and `plots.py`, which makes the datasheet's plots from a sign-off run |
