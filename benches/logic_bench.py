@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,8 +16,6 @@ LIMIT_CLOCKS = 30000
 # one count of 4096 is worth about one trim step at the nominal full scale, so the nearest count can
 # sit a step away from the balanced code
 OFFSET_STEPS = 1.5
-MODEL_POLLS = 30
-POLL_SECONDS = 10
 
 # name, shift of every trip point in volts, noise seed (0 for none), reset test
 CASES = (
@@ -161,12 +158,10 @@ def judge(result, parameters, expected_checks, in_range):
     return failed
 
 
-def wait_for_model():
-    for _ in range(MODEL_POLLS):
-        if MODEL.exists():
-            return
-        time.sleep(POLL_SECONDS)
-    raise BenchError(f"{MODEL} did not appear")
+def check_sources():
+    missing = [str(path) for path in (*SOURCES, PARAMETERS) if not path.is_file()]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
 
 
 def compile_bench(folder):
@@ -195,7 +190,7 @@ def run_case(folder, name, parameters, seed, reset_test):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench")
     folder.mkdir(parents=True, exist_ok=True)
-    wait_for_model()
+    check_sources()
     nominal = read_parameters(PARAMETERS.read_text())
     compile_bench(folder)
 
