@@ -21,6 +21,7 @@ CYCLES = 2
 COMMON_MODE = 0.25
 # differential DC at the input while the short is closed, through its measured residual
 MODEL_INPUTS = (0.0, 0.5, -0.5)
+LATCH_SPLIT = 0.1
 
 
 def code_lines(code, vdd):
@@ -110,7 +111,9 @@ def main():
 
     # the model with the logic at this sample's trip points
     fixed = {f"trip_code{code}": trips[code] for code in CODES}
-    parameters, checks, _ = model_parameters.measure(env, parts=model_parameters.LOOP + ("comparator",), fixed=fixed)
+    # a mismatch sample's latch can decide the 20 mV split of the nominal packet run the other way
+    fixed.update(model_parameters.dac_parameters(env, split=LATCH_SPLIT)[0])
+    parameters, checks, _ = model_parameters.measure(env, parts=("loop", "timing", "comparator"), fixed=fixed)
     # the loop filter's own mismatch with the short closed, which the matched model leaves out
     print(f"short_offset_mv = {checks['short_offset_mv']:.4f}")
     seed = int(env["seed"] or 1)

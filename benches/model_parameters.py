@@ -172,10 +172,10 @@ def short_residual(open_plus, open_minus, short_plus, short_minus):
 
 # dac packets
 
-def dac_deck(env):
+def dac_deck(env, split=0.02):
     vdd = env["vdd"]
     t0 = CLOCK_START
-    high, low = 0.32, 0.30
+    high, low = 0.31 + split / 2, 0.31 - split / 2
     change = t0 + 2 * PERIOD
     pattern_p = f"pwl(0 {high} {change} {high} {change + 0.1e-9} {low})"
     pattern_n = f"pwl(0 {low} {change} {low} {change + 0.1e-9} {high})"
@@ -276,8 +276,9 @@ def dac_fit(time, wave, vdd):
     return found, checks
 
 
-def dac_parameters(env):
-    text, names = dac_deck(env)
+def dac_parameters(env, split=0.02):
+    """The packets with the latch driven as the cap_dac bench drives it, or by a wider split."""
+    text, names = dac_deck(env, split)
     ngspice.run(text, env["dir"], "model_dac")
     time, columns = bitstream.read_columns(env["dir"] / "dac.txt", len(names))
     return dac_fit(time, dict(zip(names, columns)), env["vdd"])

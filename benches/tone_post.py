@@ -21,6 +21,21 @@ AMPLITUDE = 0.25
 CODE = 64
 
 
+def deck_header(env):
+    """The header of the deck as run, where signoff names a header file for a deck's post but writes none.
+
+    signoff puts the corner's models and options at the top of run.sp, ahead of its include of the cells."""
+    header = Path(env["header"])
+    if header.is_file():
+        return env
+    lines = (Path(env["dir"]) / "run.sp").read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".include", "cells.spice"]]
+    if not ends or not any(line.lower().startswith(".include") for line in lines[:ends[0]]):
+        raise ngspice.SimulationError(f"{header} is missing and run.sp has no header ahead of its cells")
+    header.write_text("\n".join(lines[:ends[0]]) + "\n")
+    return env
+
+
 def model_record(env):
     """The model, noiseless, on the deck's stimulus and record, with its parameters measured here."""
     path, _, _, _ = model_parameters.write(env, parts=("loop", "dac", "quantizer"), fixed={"comparator_noise": 0.0})
@@ -47,7 +62,7 @@ def main():
     print(f"late_decisions = {late}")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
 
-    modelled = model_record(ngspice.signoff_environment())
+    modelled = model_record(deck_header(ngspice.signoff_environment()))
     np.savetxt(folder / "model_bits.txt", modelled, fmt="%d")
     model_sndr = spectrum.sndr_db(spectrum.bitstream_levels(modelled), TONE_CYCLES, band_bins)
     print(f"model_sndr_db = {model_sndr:.3f}")

@@ -284,7 +284,7 @@ The DC transfer starts from an .ic at the settled common mode and counts 256 cyc
 
 The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current at 511 uA was measured before the calibration logic existed, and it excludes the reference current of about 27 uA.
 
-Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending until the loop filter and DAC are retuned.
+Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending. No retune of the loop filter and DAC that the model tried meets the sndr row, so the loop is as first designed.
 
 .. image:: spectrum_tt.png
 
@@ -471,20 +471,22 @@ The parameters are read at time zero, and a missing or unparsed name stops the r
 
    * - Parameters
      - Taken from
-   * - Loop filter resistors and capacitors
-     - the loop filter elements at the corner's resistor and capacitor models
-   * - DAC1 and DAC2 packets
-     - the packet measured with the right plate dumping into a node held at the real V_A
+   * - Source resistance, Rin, R2, C1 and C2
+     - a 1 MHz AC probe of the loop filter at the corner, with the preamplifier loading B (C2 includes its input)
+   * - DAC1 and DAC2 charge of each side and its sign, Cd1, Cd2 and V_L
+     - a transient of the clock generator, latch and capacitor DAC dumping into A and B held at 0.25 and 0.247 V, with the second positive cycle and the negative one after it
    * - trip_code0, trip_code63, trip_code64, trip_code127
-     - the trip search of the calibration bench on the transistor quantizer (extracted core), in volts at the quantizer input. The model interpolates linearly between codes 0 and 63 and between codes 64 and 127, and a higher code gives a lower trip point.
-   * - Strobe, deadline and latch time constant
-     - the clock generator and latch timing at the corner
+     - in calibration, the trip search of that mismatch sample on the transistor quantizer (extracted core). Elsewhere, a bisection at code 64 with the other codes placed at the nominal 0.2 mV step. The model interpolates linearly between codes 0 and 63 and between codes 64 and 127, and a higher code gives a lower trip point.
+   * - Strobe time, deadline, latch time constant and reference decision time
+     - transients of the clock generator, bias, preamplifier, trim DAC and latch at 1 mV and 0.1 mV beyond the trip point
    * - cal_residual
-     - the calibration short with its input applied
+     - operating points of the loop filter with the short open and closed at +0.5 and −0.5 V through the 1 kOhm sources, from the difference of the two signs
    * - Comparator noise
      - the comparator_noise estimate at the corner
-   * - Resistor and kT/C noise
-     - the element values and the temperature of the corner
+   * - Resistor noise
+     - 4kTR of each resistor value above at the corner temperature, of which the differential part is applied (the .noise of the loop filter is printed beside it as loop_noise_uv)
+   * - kT/C noise
+     - 2kT·Cd on each packet, from the measured Cd1 and Cd2
 
 model/nominal.parameters holds the architecture's start values and an ideal quantizer, whose trip points are −(code − 63.5)·0.2 mV. No figure in this datasheet comes from it.
 
