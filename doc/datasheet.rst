@@ -147,15 +147,15 @@ The search runs once after every release of rst_n. cal_short is held high from r
      - high
      - low
    * - step 1, trim[6] under test, code 64
-     - 0 to 4,160 (64 settling, 4096 counted)
+     - 4,166 clocks after a two-clock reset synchroniser (64 settling, 4096 counted, 6 for the registered decision)
      - high
      - low
    * - steps 2 to 7, trim[5] to trim[0]
-     - 4,160 to 29,120, 4,160 a step
+     - 4,166 a step, to 29,164
      - high
      - low
    * - code kept, input released, clock gated
-     - 29,120 plus a few, at most 30,000
+     - 29,164 (calibration and logic_bench, model with the logic), at most 30,000
      - low
      - high
 
@@ -170,30 +170,30 @@ With a 0.2 mV step, the offset left after calibration is expected near 0.2 mV, a
      - Bench
    * - Failed checks of the self-checking bench around the model
      - 0
-     - not measured yet
+     - 0
      - logic_bench, model with the logic
    * - Outputs unknown after reset in Icarus
      - 0
-     - not measured yet
+     - 0
      - logic_bench
    * - Routing DRC violations after the stock OpenROAD flow
      - 0
-     - not measured yet
+     - 0
      - logic_flow
    * - Worst setup slack at the slow and fast corners, 5% derate (ns)
      - at least 0
-     - not measured yet
+     - 1.72 (slow 1.72, fast 4.55)
      - logic_flow
    * - Worst hold slack at the slow and fast corners, 5% derate (ns)
      - at least 0
-     - not measured yet
+     - 0.17 (slow 0.37, fast 0.17)
      - logic_flow
 
 These rows run at one corner, because an RTL simulation bears on no process corner and the flow times its own slow and fast Liberty corners. The offset after calibration and the clocks to done of every mismatch sample are in the results below.
 
 .. image:: calibrated_offset.png
 
-The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit.
+The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit. Every sample at every corner ends within −0.55 and +0.73 mV, at zero input and with ±0.5 V applied through the short, after 29,164 clocks. The model's two sides are matched, so these offsets leave out the loop filter's own mismatch. With the short closed, that mismatch drives up to 1.90 mV of input-referred offset in the worst sample (calibration.short_offset_mv), which the search trims in, and no row yet measures the offset that it leaves at the input on transistors.
 
 Results
 -------
@@ -227,9 +227,9 @@ Results
      - dc_transfer, extracted core
    * - Model DC transfer against the transistors', largest difference (% FS)
      - at most 2.5
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 0.78
+     - 0.78
+     - 0.78
      - dc_transfer, model and extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
@@ -245,31 +245,43 @@ Results
      - tone, extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, with noise (dB)
      - at least 60
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 57.88, not met
+     - 56.85, not met
+     - 56.83, not met
      - sndr, model
    * - Stretch SNDR, the same run (dB)
      - at least 66 (stretch)
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 57.88, not met
+     - 56.85, not met
+     - 56.83, not met
      - sndr, model
+   * - SNDR of the model without noise, the same tone and record (dB, project row sqnr)
+     - at least 60
+     - 65.12
+     - 62.20
+     - 62.22
+     - sndr, model
+   * - Model against the transistor tone, noiseless, same stimulus and record (dB, project row model_gap)
+     - at most 1
+     - 7.19 (70.39 against 63.20), not met
+     - not run
+     - not run
+     - tone, model and extracted core
    * - Offset after calibration, every mismatch sample (mV)
      - within ±2.5
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - −0.49 to +0.49
+     - −0.55 to +0.73
+     - −0.37 to +0.67
      - calibration, model with the logic
    * - Clocks from the release of reset to done, every mismatch sample
      - at most 30,000
-     - not measured yet
-     - not measured yet
-     - not measured yet
+     - 29,164
+     - 29,164
+     - 29,164
      - calibration, model with the logic
    * - Supply current while converting, logic included (uA)
      - at most 600
-     - not measured yet (511 without the logic)
+     - 511 without the logic, whose share is not measured
      - not run
      - not run
      - supply_current, extracted core
@@ -282,7 +294,9 @@ Results
 
 The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128 at −0.25, 0 and +0.25 V. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B once moved the mean by 0.039 of full scale at ss. The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The model runs the same inputs at the same corner, with the parameters of that corner.
 
-The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current at 511 uA was measured before the calibration logic existed, and it excludes the reference current of about 27 uA.
+The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current of 511 uA comes from the deck without the calibration logic, and it excludes the reference current of about 27 uA. The logic's gate netlist with the kit's cell SPICE did not finish a converting transient in 30 minutes (make supply-logic), so the logic's share is not measured.
+
+The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.2 to 65.1 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB, and they are recorded in the design notes. The model's noiseless tone on the transistors' stimulus and record gave 70.39 dB in the sign-off run against the transistors' 63.20 dB, and 63.75 dB on the same record in a run outside signoff whose parameters differed by at most 1%. A noiseless 2048-cycle record scatters by several dB with such changes, so the single-record comparison does not decide the model's accuracy, and the row stands open in signoff/pending. The DC transfer agrees within 0.78% FS at every corner.
 
 Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending. No retune of the loop filter and DAC that the model tried meets the sndr row, so the loop is as first designed.
 

@@ -191,6 +191,8 @@ Sign-off run time
 
 With the latch, preamplifier and trim DAC extracted, .ci/run on a clean clone took 5174 s of wall time and 430 CPU-minutes on 8 cores, against aims of 30 minutes and 150 CPU-minutes, and neither aim is met. The tone deck starts first and is the critical path at 4923 s. The 119 simulations of the main configuration add up to 444 minutes: the 90 calibration samples 184, the nine DC-transfer levels 156 and the tone 82, with every other bench under 10. The tone and the DC transfer are single transient runs of 2176 and 384 to 640 clock cycles, so only a shorter record or a faster deck shortens them. The tolerance and option trials that would make the deck faster are in the entry on solver options above, and each of them moved the trip point or the trip search.
 
+With the model, the calibration logic and its flow added, the clean-clone run of .ci/run took 4153 s from its start to the end of the main configuration, where make stopped on the one failed row (model_gap). The tone deck was still the critical path at 3644 s. The 90 calibration samples now each also run the model with the logic, and they started last at 3112 s. The flow adds about 4 minutes before signoff starts, and the four planted faults took 238 s.
+
 Latch-up spacing in the drawn preamplifier
 ------------------------------------------
 
@@ -312,7 +314,7 @@ None reaches 60 dB at every corner, and each lowers ss, the worst corner. With t
 Model against the transistor tone
 ---------------------------------
 
-The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. The project row model_gap (1 dB) passes on this record, but it can fail on another record for the same circuit. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
+The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. In the clean-clone sign-off run the same post gave 70.39 dB on the same transistor record, a gap of 7.19 dB, with parameters that differed from the run outside signoff by at most 1% (Rin, C2, the packets and the latch time constant). The project row model_gap (1 dB) therefore stands open in signoff/pending. A comparison that averages the model over many start states and the transistors over several records would decide the model's accuracy, and the transistor side costs an hour a record. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
 
 Model run time
 --------------
@@ -339,10 +341,20 @@ Trim steps for the datasheet
 
 A ``print`` of the 128 trip points in batch mode repeats its header about every 60 lines, and ``wrdata`` of a vector made by ``let`` outside an analysis writes no usable scale. The trim_dac deck therefore echoes each code's trip point into trip_points.txt.
 
+Packet run under mismatch
+-------------------------
+
+The packet run drives the latch inputs 20 mV apart, as the cap_dac bench does. In the first sign-off run with the model in the calibration bench, the latch of 7 of the 90 mismatch samples decided that split the wrong way, and those samples gave no figure (calibration, clean-clone run of the main configuration). The calibration bench now drives the packet run's latch 100 mV apart. The benches without mismatch keep the 20 mV split. With 100 mV, the model's noiseless tone on the transistors' stimulus and record moved from 63.75 to 66.38 dB, a gap of 3.18 dB against the 1 dB row (tone post on the saved tone record, model at tt), although the packets changed by far less than they resolve. This is the record scatter described above.
+
+Header of the tone post
+-----------------------
+
+signoff hands a deck's post script a SIGNOFF_HEADER path in the run folder but writes no file there, so the tone post's first parameter run failed on the missing include (tone, clean-clone run). The post now takes the header from the deck as run, the lines of run.sp ahead of its include of cells.spice, and fails if there are none. The defect is listed in signoff/pending as a tool row.
+
 Supply current with the calibration logic
 -----------------------------------------
 
-benches/supply_current.py converts the flow's routed netlist (497 cells, of which about 390 carry devices) into instances of the kit's cell SPICE, wires it beside the modulator with its own supply and starts its registers in the calibrated state by .ic on their storage nodes. At tt the whole converting transient had not finished after signoff's 30 minutes, and a 40 ns transient of the logic alone, run outside signoff, had not left ngspice's set-up after 105 s with 2.3 GB in use. The cause was not traced. The bench is kept as make supply-logic, and the supply_current row is still measured by its deck without the logic (listed in signoff/pending).
+benches/supply_current.py converts the flow's routed netlist (497 cells, of which about 390 carry devices) into instances of the kit's cell SPICE, wires it beside the modulator with its own supply and starts its registers in the calibrated state by .ic on their storage nodes. At tt the whole converting transient had not finished after signoff's 30 minutes, and a 40 ns transient of the logic alone, run outside signoff, had not left ngspice's set-up after 105 s with 2.3 GB in use. A chain of the kit's sky130_fd_sc_hd__inv_1, run outside signoff with the tt header for 20 ns, took 2.4 s and 113 MB with 50 inverters and 46 s and 761 MB with 400, so each kit transistor costs about 1 MB in ngspice and the run time grows faster than the count. At about 4,000 transistors the logic alone is therefore several gigabytes and far slower than the modulator's few hundred devices. No cure was found in the time available. The bench is kept as make supply-logic, and the supply_current row is still measured by its deck without the logic (listed in signoff/pending).
 
 Crossings
 ---------

@@ -46,7 +46,7 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - The noise budget left out R2 and under-referred the comparator. Recomputed, the first values gave 59.1 dB at ss.
      - sndr at ss
      - Lower impedances (Rin 50 kOhm, R2 25 kOhm, C1 40 pF, C2 20 pF) and 25 uV comparator noise at B. The model carries R2 and DAC2 noise.
-     - sndr row on the model at every corner (the model is not built yet and the row stands in signoff/pending).
+     - sndr row on the model at every corner, not met and listed in signoff/pending with the noise parts that the model measures.
    * - 8
      - CI came to about 34 minutes, because transistor runs were repeated across rows and the logic fault reran the calibration samples.
      - 30-minute aim

@@ -12,7 +12,7 @@ mauve-delta is a fully differential, passive, second-order sigma-delta modulator
 
 ## Results
 
-Every figure below comes from the last run of `signoff run` on this tree, in ngspice 45 with the kit's models at reltol 1e-4, unless the row names another run. The latch, the preamplifier and the trim DAC are drawn, and every bench simulates their extraction (Magic's wiring capacitance, with each transistor's fingers joined). The loop filter, capacitor DAC, clock generator and bias are schematics with estimated wire loads. The real-number model does not exist yet, and rows that are not met, or not built, are listed in `signoff/pending`.
+Every figure below comes from the last run of `signoff run` on this tree, in ngspice 45 with the kit's models at reltol 1e-4, unless the row names another run. The latch, the preamplifier and the trim DAC are drawn, and every bench simulates their extraction (Magic's wiring capacitance, with each transistor's fingers joined). The loop filter, capacitor DAC, clock generator and bias are schematics with estimated wire loads. Rows marked model come from the real-number SystemVerilog model in Icarus, with parameters from block simulations of the same corner in the same run, and with the calibration logic where the row says so. Rows that are not met, or not built, are listed in `signoff/pending`.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -24,13 +24,20 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 | trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.200 to 0.210, 0.205 to 0.211 and 0.206 to 0.228 mV at tt, ss and ff | trim_dac, extracted preamplifier and trim DAC |
 | trim_cover, trim range left beyond the offset | at least 0 mV | 9.02, 7.46 and 10.51 mV, worst of 30 samples at tt, ss and ff | calibration, extracted latch, preamplifier and trim DAC |
 | offset_sigma, before-trim offset (reported) | none | 1.64, 1.98 and 1.68 mV at tt, ss and ff | calibration, as above |
-| supply_current | at most 600 uA | 511 uA at tt, logic not included | supply_current, extracted latch, preamplifier and trim DAC |
+| supply_current | at most 600 uA | 511 uA at tt, logic not included, so not judged with the logic (its share is not measured) | supply_current, extracted latch, preamplifier and trim DAC |
 | comparator_noise, sampled at the strobe at B (project row) | at most 45 uV | 83.5, 76.6 and 100.7 uV at tt, ss and ff, not met | comparator_noise, estimate from .noise, extracted latch, preamplifier and trim DAC |
 | cal_short_residual, input-referred with ±0.5 V applied (project row) | at most 0.5 mV | 0.210, 0.321 and 0.169 mV, worst of 0, 27 and 70 C | cal_short, schematic loop filter |
 | trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.205 to 0.212, 0.204 to 0.212 and 0.221 to 0.231 mV over 30 samples at tt, ss and ff | calibration |
 | trip_monotonic, reversals across the trip point (project row) | 0 | 0 at tt | trip_sweep |
 | drawn latch, preamplifier and trim DAC | zero DRC errors, LVS match | all three pass, with their own rows met at tt, ss and ff | signoff run on signoff/latch.toml, preamp.toml, trim_dac.toml |
-| cal_offset, cal_clocks, sndr, model_agreement, logic rows | see the specification | not measured: the model and the calibration logic are not built | none |
+| sndr, SNDR at −6 dBFS in 500 kHz with noise | at least 60 dB | 57.88, 56.85 and 56.83 dB at tt, ss and ff, not met | sndr, model, 65536 samples |
+| sqnr, the same without noise (project row) | at least 60 dB | 65.12, 62.20 and 62.22 dB | sndr, model |
+| model_gap, model against the transistor tone (project row) | at most 1 dB | 7.19 dB (70.39 against 63.20 dB) at tt, not met (63.75 dB on the same record in a run outside signoff) | tone, model and extracted latch, preamplifier and trim DAC |
+| model_agreement, model DC transfer against the transistors' | at most 2.5% FS | 0.78, 0.78 and 0.78% FS | dc_transfer, model and extracted latch, preamplifier and trim DAC |
+| cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.49 to +0.49, −0.55 to +0.73 and −0.37 to +0.67 mV over 30 samples and three inputs at tt, ss and ff | calibration, model with the logic, trip points of each sample from the extracted quantizer |
+| cal_clocks, clocks from reset to done | at most 30,000 | 29,164 for every sample and input | calibration, model with the logic |
+| logic_bench and logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic_bench, RTL with the model in Icarus |
+| logic_violations, logic_setup_slack, logic_hold_slack | 0, at least 0 ns, at least 0 ns | 0 violations, setup 1.72 ns and hold 0.17 ns (worst of ss_n40C_1v28 and ff_n40C_1v56, 5% derate) | logic_flow, stock OpenROAD flow on sky130_fd_sc_hd |
 
 The spectrum of that tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures, the comparator noise method and the drawn blocks.
 
