@@ -314,7 +314,7 @@ None reaches 60 dB at every corner, and each lowers ss, the worst corner. With t
 Model against the transistor tone
 ---------------------------------
 
-The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. In the clean-clone sign-off run the same post gave 70.39 dB on the same transistor record, a gap of 7.19 dB, with parameters that differed from the run outside signoff by at most 1% (Rin, C2, the packets and the latch time constant). The project row model_gap (1 dB) therefore stands open in signoff/pending. A comparison that averages the model over many start states and the transistors over several records would decide the model's accuracy, and the transistor side costs an hour a record. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
+The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. In the clean-clone sign-off run the same post gave 70.39 dB on the same transistor record, a gap of 7.19 dB, with parameters that differed from the run outside signoff by at most 1% (Rin, C2, the packets and the latch time constant). The project row model_gap (1 dB) therefore stands open in signoff/pending. Moving the model testbench's clock generator into a module of its own, with the same timescale and edges, moved the same record from 63.75 to 61.95 dB (tone post outside signoff), so even the order of events at one instant decides it. That change was not kept. A comparison that averages the model over many start states and the transistors over several records would decide the model's accuracy, and the transistor side costs an hour a record. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
 
 Model run time
 --------------
