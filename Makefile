@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: setup test check signoff tone tone-tight supply-logic sim crossings flow plots clean
+.PHONY: setup test check signoff tone tone-tight sim crossings flow plots clean
 
 setup:
 	@for tool in ngspice signoff stdbuf iverilog vvp yosys openroad sta; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -35,9 +35,6 @@ tone: setup layout
 tone-tight: setup layout
 	signoff sim benches/tone_tight.toml tone --corner tt --out build/tone-tight -j 1
 	signoff sim benches/tone_tight.toml trip_sweep --corner tt --out build/trip-tight -j 1
-
-supply-logic: setup layout flow
-	signoff sim benches/supply_logic.toml supply_current --corner tt --out build/supply-logic -j 1
 
 sim: setup layout flow
 	signoff sim signoff/mauve_delta.toml $(BENCH) --corner $(CORNER) --out build/sim-$(BENCH) -j 2

@@ -16,8 +16,6 @@ STORAGE = {
     "sky130_fd_sc_hd__dlclkp_1": ("a_642_307#", "a_476_413#"),
 }
 
-TOKEN = re.compile(r"\\(\S+)|([A-Za-z_][A-Za-z0-9_$]*)|(\d+)|([()\[\]:;,.])|(\S)")
-
 
 class GateNetlistError(ValueError):
     pass
@@ -35,151 +33,74 @@ class Instance:
 class Module:
     name: str
     ports: list = field(default_factory=list)
-    directions: dict = field(default_factory=dict)
-    nets: set = field(default_factory=set)
     instances: list = field(default_factory=list)
 
 
-def tokens(text):
-    text = re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
-    text = re.sub(r"//[^\n]*", "", text)
-    for line, content in enumerate(text.splitlines(), 1):
-        for match in TOKEN.finditer(content):
-            escaped, word, number, mark, other = match.groups()
-            if other:
-                raise GateNetlistError(f"line {line}: unexpected character {other!r}")
-            yield line, escaped or word or number or mark, escaped is not None
+def cards(text):
+    """Each card of a SPICE or CDL file as (first line number, words), continuations joined, comments dropped."""
+    card, start = None, 0
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if card is None:
+                raise GateNetlistError(f"line {number}: continuation with no card before it")
+            card.extend(stripped[1:].split())
+            continue
+        if card is not None:
+            yield start, card
+        card, start = stripped.split(), number
+    if card is not None:
+        yield start, card
 
 
-def statements(text):
-    current = []
-    for line, token, escaped in tokens(text):
-        if token == "endmodule" and not escaped:
-            if current:
-                raise GateNetlistError(f"line {current[0][0]}: statement not closed before endmodule")
-            yield [(line, token, escaped)]
-        elif token == ";" and not escaped:
-            yield current
-            current = []
-        else:
-            current.append((line, token, escaped))
-    if current:
-        raise GateNetlistError(f"line {current[0][0]}: statement not closed at the end of the file")
+def unescaped(name):
+    return name.replace("\\", "")
 
 
-def bus_range(words, line):
-    """The bit indices of an optional [msb:lsb] prefix, and the words after it."""
-    if not words or words[0] != "[":
-        return [None], words
-    if len(words) < 5 or words[2] != ":" or words[4] != "]" or not (words[1].isdigit() and words[3].isdigit()):
-        raise GateNetlistError(f"line {line}: unparsed range {' '.join(words[:5])}")
-    msb, lsb = int(words[1]), int(words[3])
-    step = -1 if msb >= lsb else 1
-    return list(range(msb, lsb + step, step)), words[5:]
+def read_masters(text):
+    """The pin order of every subcircuit in the kit's CDL."""
+    masters = {}
+    for _, words in cards(text):
+        if words[0].lower() == ".subckt":
+            masters[words[1]] = [word for word in words[2:] if "=" not in word]
+    return masters
 
 
-def names_list(words, line):
-    names = words[0::2]
-    if any(separator != "," for separator in words[1::2]) or not names:
-        raise GateNetlistError(f"line {line}: unparsed name list")
-    return names
-
-
-def bit_name(name, index):
-    return name if index is None else f"{name}[{index}]"
-
-
-def parse_connection(words, line):
-    """One net from the words between the parentheses of a pin: a name, a bit of a bus, or nothing."""
-    if not words:
-        return None
-    if len(words) == 1:
-        return words[0]
-    if len(words) == 4 and words[1] == "[" and words[2].isdigit() and words[3] == "]":
-        return f"{words[0]}[{words[2]}]"
-    raise GateNetlistError(f"line {line}: unparsed connection {' '.join(words)}")
-
-
-def parse_instance(cell, words, line):
-    if len(words) < 3 or words[1] != "(" or words[-1] != ")":
-        raise GateNetlistError(f"line {line}: unparsed statement {cell} {' '.join(words)}")
-    name, body = words[0], words[2:-1]
-    pins = {}
-    position = 0
-    while position < len(body):
-        if body[position] != "." or position + 2 >= len(body) or body[position + 2] != "(":
-            raise GateNetlistError(f"line {line}: unparsed pin list of {name}")
-        pin = body[position + 1]
-        close = body.index(")", position + 3) if ")" in body[position + 3:] else -1
-        if close < 0:
-            raise GateNetlistError(f"line {line}: pin {pin} of {name} not closed")
-        if pin in pins:
-            raise GateNetlistError(f"line {line}: pin {pin} of {name} given twice")
-        pins[pin] = parse_connection(body[position + 3:close], line)
-        position = close + 1
-        if position < len(body):
-            if body[position] != ",":
-                raise GateNetlistError(f"line {line}: unparsed pin list of {name}")
-            position += 1
-    return Instance(cell, name, pins, line)
-
-
-def parse_verilog(text):
-    """The single module of a structural gate netlist; any other construct raises."""
+def read_cdl(text, masters):
+    """The single top subcircuit of a routed CDL netlist, with each instance's nets named by pin."""
     module = None
     ended = False
-    for statement in statements(text):
-        line = statement[0][0] if statement else 0
-        words = [token for _, token, _ in statement]
-        if not words:
-            raise GateNetlistError(f"line {line}: empty statement")
-        keyword = words[0] if not statement[0][2] else None
+    for line, words in cards(text):
+        keyword = words[0].lower()
         if ended:
-            raise GateNetlistError(f"line {line}: text after endmodule")
-        if keyword == "module":
+            if keyword == ".end" and len(words) == 1:
+                continue
+            raise GateNetlistError(f"line {line}: text after .ENDS")
+        if keyword == ".subckt":
             if module is not None:
-                raise GateNetlistError(f"line {line}: a second module")
+                raise GateNetlistError(f"line {line}: a second subcircuit in the routed netlist")
             if len(words) < 2:
-                raise GateNetlistError(f"line {line}: module without a name")
-            module = Module(words[1])
-            rest = words[2:]
-            if rest:
-                if rest[0] != "(" or rest[-1] != ")":
-                    raise GateNetlistError(f"line {line}: unparsed module header")
-                module.ports = names_list(rest[1:-1], line) if len(rest) > 2 else []
-            continue
-        if module is None:
-            raise GateNetlistError(f"line {line}: statement outside a module")
-        if keyword == "endmodule":
+                raise GateNetlistError(f"line {line}: subcircuit without a name")
+            module = Module(words[1], [unescaped(word) for word in words[2:]])
+        elif module is None:
+            raise GateNetlistError(f"line {line}: card outside the subcircuit")
+        elif keyword == ".ends":
             ended = True
-        elif keyword in ("input", "output", "inout", "wire"):
-            indices, rest = bus_range(words[1:], line)
-            for name in names_list(rest, line):
-                if keyword != "wire":
-                    if name not in module.ports:
-                        raise GateNetlistError(f"line {line}: {name} is declared {keyword} but is not a port")
-                    module.directions[name] = (keyword, indices)
-                module.nets.update(bit_name(name, index) for index in indices)
-        elif keyword in (None, "assign", "reg", "always", "initial", "parameter", "localparam", "supply0", "supply1",
-                         "tri", "wand", "wor", "generate", "function", "task"):
-            raise GateNetlistError(f"line {line}: unsupported statement {' '.join(words[:6])}")
+        elif keyword.startswith("x") and len(words) >= 3:
+            cell, nets = words[-1], [unescaped(word) for word in words[1:-1]]
+            if cell not in masters:
+                raise GateNetlistError(f"line {line}: cell {cell} is not in the kit's CDL")
+            pins = masters[cell]
+            if len(nets) != len(pins):
+                raise GateNetlistError(f"line {line}: {len(nets)} nets for the {len(pins)} pins of {cell}")
+            module.instances.append(Instance(cell, unescaped(words[0][1:]), dict(zip(pins, nets)), line))
         else:
-            module.instances.append(parse_instance(words[0], words[1:], line))
+            raise GateNetlistError(f"line {line}: unparsed card {' '.join(words[:4])}")
     if module is None or not ended:
-        raise GateNetlistError("no complete module in the netlist")
-    missing = [port for port in module.ports if port not in module.directions]
-    if missing:
-        raise GateNetlistError(f"ports without a direction: {', '.join(missing)}")
-    for instance in module.instances:
-        for pin, net in instance.pins.items():
-            if net is not None and net not in module.nets:
-                raise GateNetlistError(f"line {instance.line}: net {net} of {instance.name}.{pin} is not declared")
+        raise GateNetlistError("no complete subcircuit in the routed netlist")
     return module
-
-
-def port_bits(module):
-    """The module's ports as single bits, in header order and from the MSB of each bus."""
-    return [bit_name(port, index) for port in module.ports for index in module.directions[port][1]]
 
 
 def read_subcircuits(text):
@@ -188,34 +109,16 @@ def read_subcircuits(text):
     lines = text.splitlines()
     index = 0
     while index < len(lines):
-        words = lines[index].split()
-        if words and words[0].lower() == ".subckt":
+        if lines[index].split()[:1] and lines[index].split()[0].lower() == ".subckt":
             start = index
             while index < len(lines) and not lines[index].lower().startswith(".ends"):
                 index += 1
             body = lines[start:index + 1]
-            pins = [word for word in words[2:] if "=" not in word]
-            devices = [row for row in body[1:-1] if row.strip() and not row.lstrip().startswith(("*", "+"))]
-            found[words[1]] = {"pins": pins, "text": "\n".join(body), "devices": len(devices)}
+            (_, header), *devices = cards("\n".join(body[:-1]))
+            pins = [word for word in header[2:] if "=" not in word]
+            found[header[1]] = {"pins": pins, "text": "\n".join(body), "devices": len(devices)}
         index += 1
     return found
-
-
-def subcircuit_names(text):
-    return {line.split()[1].lower() for line in text.splitlines()
-            if line.split()[:1] and line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
-
-
-def read_directions(text):
-    """Pin directions of every cell in the kit's Verilog black boxes."""
-    directions = {}
-    for match in re.finditer(r"(?s)\bmodule\s+(\w+)\s*\((.*?)\);(.*?)\bendmodule", text):
-        pins = {}
-        for kind, names in re.findall(r"(?m)^\s*(input|output|inout)\s+([^;]+);", match.group(3)):
-            for name in names.split(","):
-                pins[name.strip()] = kind
-        directions[match.group(1)] = pins
-    return directions
 
 
 def physical_cells(def_text):
@@ -234,12 +137,30 @@ def spice_node(name):
 
 
 def sequential(pins):
-    return "CLK" in pins or "GATE" in pins
+    return any(pin.startswith(("CLK", "GATE")) for pin in pins)
 
 
 def family(cell):
     match = re.fullmatch(r"sky130_fd_sc_hd__([a-z0-9]+?)(_\d+)?", cell)
     return match.group(1) if match else cell
+
+
+def supply_nets(module):
+    """The top's nets on the cells' power and ground pins, as vpwr and vgnd."""
+    found = {}
+    for instance in module.instances:
+        for pin, node in POWER_PINS.items():
+            if pin in instance.pins:
+                found.setdefault(instance.pins[pin], set()).add(node)
+    mixed = [net for net, nodes in found.items() if len(nodes) > 1]
+    if mixed:
+        raise GateNetlistError(f"net {mixed[0]} reaches both power and ground pins")
+    supplies = {net: nodes.pop() for net, nodes in found.items()}
+    for node in ("vpwr", "vgnd"):
+        nets = sorted(net for net, kind in supplies.items() if kind == node)
+        if len(nets) > 1:
+            raise GateNetlistError(f"nets {' and '.join(nets)} both reach the {node} pins")
+    return supplies
 
 
 @dataclass
@@ -253,14 +174,18 @@ class Conversion:
     storage: list
 
 
-def convert(module, library, directions, physical=None):
-    """The module as a SPICE subcircuit of kit cells, with vpwr and vgnd appended to its ports.
+def convert(module, library, physical=None):
+    """The module as a SPICE subcircuit of the kit's cells, its signal ports first and then vpwr and vgnd.
 
+    Connections follow each cell's pin order in the kit's SPICE, which need not be the CDL's.
     physical holds the placed cell counts of the routed layout. Cells placed but absent from the
     netlist (fill, tap, decap) are added on the supply if they hold devices, and left out if not."""
+    supplies = supply_nets(module)
     nodes = {}
 
     def node(net):
+        if net in supplies:
+            return supplies[net]
         spice = spice_node(net)
         if spice.lower() in ("vpwr", "vgnd", "0"):
             raise GateNetlistError(f"net {net} clashes with a supply node")
@@ -269,7 +194,10 @@ def convert(module, library, directions, physical=None):
             raise GateNetlistError(f"nets {previous} and {net} both become node {spice}")
         return spice
 
-    ports = [node(bit) for bit in port_bits(module)] + ["vpwr", "vgnd"]
+    missing = sorted(set(supplies.values()) - {supplies[port] for port in module.ports if port in supplies})
+    if missing:
+        raise GateNetlistError(f"the subcircuit has no port for its {' and '.join(missing)} net")
+    ports = [node(port) for port in module.ports if port not in supplies] + ["vpwr", "vgnd"]
     lines = [f".subckt {module.name} {' '.join(ports)}"]
     instance_names = {}
     used = set()
@@ -280,9 +208,8 @@ def convert(module, library, directions, physical=None):
         if instance.cell not in library:
             raise GateNetlistError(f"line {instance.line}: cell {instance.cell} is not in the kit's SPICE")
         pins = library[instance.cell]["pins"]
-        unknown = [pin for pin in instance.pins if pin not in pins or pin in POWER_PINS]
-        if unknown:
-            raise GateNetlistError(f"line {instance.line}: {instance.cell} has no signal pin {', '.join(unknown)}")
+        if sorted(pins) != sorted(instance.pins):
+            raise GateNetlistError(f"line {instance.line}: {instance.cell} has other pins in the kit's SPICE than in its CDL")
         name = "x" + spice_node(instance.name)
         previous = instance_names.setdefault(name.lower(), instance.name)
         if previous != instance.name:
@@ -291,17 +218,10 @@ def convert(module, library, directions, physical=None):
             left_out[instance.cell] += 1
             continue
 
-        connections = []
         for pin in pins:
-            if pin in POWER_PINS:
-                connections.append(POWER_PINS[pin])
-            elif instance.pins.get(pin) is not None:
-                connections.append(node(instance.pins[pin]))
-            elif directions.get(instance.cell, {}).get(pin) == "output":
-                connections.append(node(f"{instance.name}.{pin}.open"))
-            else:
-                raise GateNetlistError(f"line {instance.line}: input {pin} of {instance.name} is not connected")
-        lines.append(f"{name} {' '.join(connections)} {instance.cell}")
+            if pin in POWER_PINS and node(instance.pins[pin]) != POWER_PINS[pin]:
+                raise GateNetlistError(f"line {instance.line}: pin {pin} of {instance.name} is on {instance.pins[pin]}")
+        lines.append(f"{name} {' '.join(node(instance.pins[pin]) for pin in pins)} {instance.cell}")
         used.add(instance.cell)
         if sequential(pins):
             if instance.cell not in STORAGE:
@@ -333,9 +253,9 @@ def convert(module, library, directions, physical=None):
     return Conversion(module.name, ports, lines, used, left_out, added, storage)
 
 
-def definitions(library, cells, defined):
-    """The kit's text of the cells used, except those that the sign-off netlist already holds."""
-    return [library[cell]["text"] for cell in sorted(cells) if cell.lower() not in defined]
+def definitions(library, cells):
+    """The kit's text of the cells used."""
+    return [library[cell]["text"] for cell in sorted(cells)]
 
 
 def register_bit(instance):

@@ -16,6 +16,8 @@ VDIFF = 0.1
 STEP = 0.5e-9
 STOP = 3e-6
 AVERAGE_FROM = 1e-6
+LOGIC_STEP = 50e-12
+LOGIC_PERIODS = 4
 LOGIC = "xlogic"
 CLOCK_GATE = "clock_gate"
 MARGIN = 0.1
@@ -76,26 +78,24 @@ def kit_files():
     if not root:
         raise SupplyError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
     library = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-    files = (library / "spice" / "sky130_fd_sc_hd.spice", library / "verilog" / "sky130_fd_sc_hd__blackbox.v")
+    files = (library / "spice" / "sky130_fd_sc_hd.spice", library / "cdl" / "sky130_fd_sc_hd.cdl")
     for path in files:
         if not path.is_file():
             raise SupplyError(f"the kit file {path} is missing")
     return files
 
 
-def logic_netlist(netlist_text, results=FLOW_RESULTS):
-    """The routed calibration logic as kit cell instances, its cell definitions and its module."""
-    verilog, layout = results / "6_final.v", results / "6_final.def"
-    for path in (verilog, layout):
+def logic_netlist(results=FLOW_RESULTS):
+    """The routed calibration logic as kit cell instances, the kit's text of its cells and its module."""
+    routed, layout = results / "6_final.cdl", results / "6_final.def"
+    for path in (routed, layout):
         if not path.is_file():
             raise SupplyError(f"{path} is missing; the logic flow (flow/run_flow.sh) makes it")
-    spice, blackbox = kit_files()
+    spice, masters = kit_files()
     library = gate_netlist.read_subcircuits(spice.read_text())
-    module = gate_netlist.parse_verilog(verilog.read_text())
-    conversion = gate_netlist.convert(module, library, gate_netlist.read_directions(blackbox.read_text()),
-                                      gate_netlist.physical_cells(layout.read_text()))
-    defined = gate_netlist.subcircuit_names(netlist_text)
-    return conversion, gate_netlist.definitions(library, conversion.cells, defined), module
+    module = gate_netlist.read_cdl(routed.read_text(), gate_netlist.read_masters(masters.read_text()))
+    conversion = gate_netlist.convert(module, library, gate_netlist.physical_cells(layout.read_text()))
+    return conversion, gate_netlist.definitions(library, conversion.cells), module
 
 
 def logic_instance(conversion):
@@ -117,42 +117,68 @@ def ic_lines(values, per_line=4):
     return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
-def deck(env, conversion, cells, logic_ic):
-    vdd = env["vdd"]
+def clock_source(vdd):
+    return [f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {modulator.PERIOD / 2 - 100e-12} {modulator.PERIOD})",
+            "rclock clk_source clk 50"]
+
+
+def modulator_deck(env):
     vicm = float(env["vicm"])
-    window = f"from={AVERAGE_FROM} to={STOP}"
-    probes = " ".join(f"v({watched_node(name)})" for name in WATCHED)
     lines = [
-        "* supply current while converting, calibration logic included",
+        "* supply current of the modulator while converting",
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
-        *cells,
-        *conversion.lines,
         *modulator.top_level(),
-        f"vsupply vdd 0 {vdd}",
-        f"vlogic vdd_logic 0 {vdd}",
+        f"vsupply vdd 0 {env['vdd']}",
         f"vreference vref_source 0 {float(env['vref'])}",
         "rreference vref_source vref 10",
         f"vinp inp_source 0 {vicm + VDIFF / 2}",
         f"vinn inn_source 0 {vicm - VDIFF / 2}",
         "rsourcep inp_source inp 1k",
         "rsourcen inn_source inn 1k",
-        f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {modulator.PERIOD / 2 - 100e-12} {modulator.PERIOD})",
-        "rclock clk_source clk 50",
+        *clock_source(env["vdd"]),
+        *modulator.trim_sources(64, env["vdd"]),
+        "vcal cal_short 0 0",
         "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
         "cdout dout 0 5f",
-        logic_instance(conversion),
         *modulator.initial_lines(),
+        ".control",
+        "save vsupply#branch vreference#branch",
+        f"tran {STEP} {STOP}",
+        f"meas tran supply_avg avg i(vsupply) from={AVERAGE_FROM} to={STOP}",
+        f"meas tran reference_avg avg i(vreference) from={AVERAGE_FROM} to={STOP}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def logic_deck(env, conversion, cells, logic_ic):
+    """The routed logic alone, calibrated and gated, clocked, with dout toggling every period as at mid-scale."""
+    vdd = env["vdd"]
+    period = modulator.PERIOD
+    stop = LOGIC_PERIODS * period
+    probes = " ".join(f"v({watched_node(name)})" for name in WATCHED)
+    lines = [
+        "* supply current of the calibration logic after calibration",
+        f'.include "{env["header"]}"',
+        *cells,
+        *conversion.lines,
+        f"vlogic vdd_logic 0 {vdd}",
+        *clock_source(vdd),
+        f"vdout dout_source 0 pulse(0 {vdd} 0.5n 100p 100p {period - 100e-12} {2 * period})",
+        "rdout dout_source dout 50",
+        "cdone done 0 5f",
+        "ccal cal_short 0 5f",
+        *[f"ctrim{bit} trim{bit} 0 5f" for bit in range(modulator.TRIM_BITS)],
+        logic_instance(conversion),
         *ic_lines(logic_ic),
         ".control",
-        "set num_threads=1",
-        f"save vsupply#branch vlogic#branch vreference#branch {probes}",
-        f"tran {STEP} {STOP}",
-        f"meas tran supply_avg avg i(vsupply) {window}",
-        f"meas tran logic_avg avg i(vlogic) {window}",
-        f"meas tran reference_avg avg i(vreference) {window}",
-        *[f"meas tran {name}_min min v({watched_node(name)}) from=0 to={STOP}" for name in WATCHED],
-        *[f"meas tran {name}_max max v({watched_node(name)}) from=0 to={STOP}" for name in WATCHED],
+        f"save vlogic#branch {probes}",
+        f"tran {LOGIC_STEP} {stop}",
+        f"meas tran logic_avg avg i(vlogic) from={period} to={stop}",
+        *[f"meas tran {name}_min min v({watched_node(name)}) from=0 to={stop}" for name in WATCHED],
+        *[f"meas tran {name}_max max v({watched_node(name)}) from=0 to={stop}" for name in WATCHED],
         ".endc",
         ".end",
     ]
@@ -179,12 +205,12 @@ def state_failures(found, vdd, expected=WATCHED, margin=MARGIN):
     return failures
 
 
-def currents(text):
-    """Supply figures in uA, each drawn from its source while converting."""
+def currents(modulator_text, logic_text):
+    """Supply figures in uA, each drawn from its source, and the sum that the supply row judges."""
     figures = {
-        "modulator_ua": -ngspice.measured(text, "supply_avg") * 1e6,
-        "logic_ua": -ngspice.measured(text, "logic_avg") * 1e6,
-        "iref_ua": -ngspice.measured(text, "reference_avg") * 1e6,
+        "modulator_ua": -ngspice.measured(modulator_text, "supply_avg") * 1e6,
+        "logic_ua": -ngspice.measured(logic_text, "logic_avg") * 1e6,
+        "iref_ua": -ngspice.measured(modulator_text, "reference_avg") * 1e6,
     }
     for name, value in figures.items():
         if not value > 0:
@@ -195,7 +221,7 @@ def currents(text):
 
 def main():
     env = ngspice.signoff_environment()
-    conversion, cells, module = logic_netlist(Path(env["netlist"]).read_text())
+    conversion, cells, module = logic_netlist()
     bits = [gate_netlist.state_key(instance) for instance, _ in conversion.storage]
     logic_ic = gate_netlist.initial_conditions(module, conversion, register_state(bits), LOGIC, env["vdd"])
     for cell, count in sorted(conversion.left_out.items()):
@@ -203,18 +229,19 @@ def main():
     for cell, count in sorted(conversion.added.items()):
         print(f"* placed on the logic supply only: {cell} x{count}")
 
-    text = ngspice.run(deck(env, conversion, cells, logic_ic), env["dir"], "supply")
-    found = levels(text)
+    logic_text = ngspice.run(logic_deck(env, conversion, cells, logic_ic), env["dir"], "logic")
+    found = levels(logic_text)
     for name, (low_volts, high_volts) in found.items():
         print(f"* {name}: {low_volts:.4f} to {high_volts:.4f} V")
     failures = state_failures(found, env["vdd"])
     if failures:
         raise SupplyError("the calibrated state did not hold: " + "; ".join(failures))
 
-    figures = currents(text)
-    print(f"* modulator {figures['modulator_ua']:.2f} uA, logic {figures['logic_ua']:.3f} uA")
-    print(f"idd_ua = {figures['idd_ua']:.2f}")
+    modulator_text = ngspice.run(modulator_deck(env), env["dir"], "modulator")
+    figures = currents(modulator_text, logic_text)
+    print(f"modulator_ua = {figures['modulator_ua']:.2f}")
     print(f"logic_ua = {figures['logic_ua']:.3f}")
+    print(f"idd_ua = {figures['idd_ua']:.2f}")
     print(f"iref_ua = {figures['iref_ua']:.2f}")
 
 

@@ -133,7 +133,7 @@ The preamplifier reset starts at the deadline and is released only after p2 has 
 Calibration
 -----------
 
-The search runs once after every release of rst_n. cal_short is held high from reset to the end of the search, so the loop sees only the residual of the input that the short lets through (at most 0.5 mV, see Calibration short) and the loop common mode settles before the first count. The logic then binary-searches the 7-bit code from trim[6] down to trim[0]. Each step sets the bit under test on top of the bits already decided, and the first trial code is 64. It waits 64 clocks for the loop to settle and counts the ones of dout over the next 4096 clocks. A count above 2048 means that the code is too high, and the bit is cleared again. Of the seven codes counted, the logic keeps the one whose count lies nearest 2048, drives it on trim, lowers cal_short and raises done. It then gates its own clock, and trim stays constant until the next reset.
+The search runs once after every release of rst_n. cal_short is held high from reset to the end of the search, so the loop sees only the residual of the input that the short lets through (at most 0.5 mV, see Calibration short) and the loop common mode settles before the first count. The logic then binary-searches the 7-bit code from trim[6] down to trim[0]. Each step sets the bit under test on top of the bits already decided, and the first trial code is 64. It waits 64 clocks for the loop to settle and counts the ones of dout over the next 4096 clocks. A count above 2048 means that the code is too high, and the bit is cleared again. Of the seven codes counted, the logic keeps the one whose count lies nearest 2048, drives it on trim, lowers cal_short and raises done. It then gates its own clock, and trim stays constant until the next reset. The reset synchroniser runs on the gated clock as well, so after the search only the clock gate's input toggles.
 
 .. list-table::
    :header-rows: 1
@@ -182,11 +182,11 @@ With a 0.2 mV step, the offset left after calibration is expected near 0.2 mV, a
      - logic_flow
    * - Worst setup slack at the slow and fast corners, 5% derate (ns)
      - at least 0
-     - 1.72 (slow 1.72, fast 4.55)
+     - 0.70 (slow 0.70, fast 4.57)
      - logic_flow
    * - Worst hold slack at the slow and fast corners, 5% derate (ns)
      - at least 0
-     - 0.17 (slow 0.37, fast 0.17)
+     - 0.24 (slow 1.00, fast 0.24)
      - logic_flow
 
 These rows run at one corner, because an RTL simulation bears on no process corner and the flow times its own slow and fast Liberty corners. The offset after calibration and the clocks to done of every mismatch sample are in the results below.
@@ -281,10 +281,10 @@ Results
      - calibration, model with the logic
    * - Supply current while converting, logic included (uA)
      - at most 600
-     - 511 without the logic, whose share is not measured
+     - 512.3 (modulator 510.8, logic 1.48)
      - not run
      - not run
-     - supply_current, extracted core
+     - supply_current, extracted core, and the routed logic on the kit's cell SPICE
    * - Resistor noise of the loop filter and sources in 500 kHz, at the input (uV)
      - at most 95 (stretch)
      - 77.3
@@ -294,7 +294,7 @@ Results
 
 The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128 at −0.25, 0 and +0.25 V. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B once moved the mean by 0.039 of full scale at ss. The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The model runs the same inputs at the same corner, with the parameters of that corner.
 
-The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current of 511 uA comes from the deck without the calibration logic, and it excludes the reference current of about 27 uA. The logic's gate netlist with the kit's cell SPICE did not finish a converting transient in 30 minutes (make supply-logic), so the logic's share is not measured.
+The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current is the sum of two transients at tt (supply_current, signoff sim on this tree). The modulator converts a 0.1 V input for 3 us and draws 510.8 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone for four clock periods in its calibrated state, with its clock gated and dout toggling every period, and draws 1.48 uA. It is not simulated inside the modulator's transient, because its 6,900 transistors would make that run many times longer.
 
 The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.2 to 65.1 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB, and they are recorded in the design notes. The model's noiseless tone on the transistors' stimulus and record gave 70.39 dB in the sign-off run against the transistors' 63.20 dB, and 63.75 dB on the same record in a run outside signoff whose parameters differed by at most 1%. A noiseless 2048-cycle record scatters by several dB with such changes, so the single-record comparison does not decide the model's accuracy, and the row stands open in signoff/pending. The DC transfer agrees within 0.78% FS at every corner.
 

@@ -48,8 +48,8 @@ module calibration (
   logic [6:0]  best_code;
   logic [11:0] best_distance;
 
-  // reset synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Reset synchroniser on the gated clock, so that only the gate toggles once done.
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
   end

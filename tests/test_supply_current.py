@@ -17,19 +17,20 @@ VDD = 1.35
 
 @pytest.fixture(scope="module")
 def kit():
-    spice, blackbox = supply_current.kit_files()
-    return gate_netlist.read_subcircuits(spice.read_text()), gate_netlist.read_directions(blackbox.read_text())
+    spice, masters = supply_current.kit_files()
+    return gate_netlist.read_subcircuits(spice.read_text()), gate_netlist.read_masters(masters.read_text())
 
 
-def counter(text=None):
-    return gate_netlist.parse_verilog(text if text is not None else (CASES / "supply_logic.v").read_text())
+def counter(kit, text=None):
+    _, masters = kit
+    return gate_netlist.read_cdl(text if text is not None else (CASES / "supply_logic.cdl").read_text(), masters)
 
 
 def converted(kit, text=None, physical=True):
-    library, directions = kit
+    library, _ = kit
     placed = gate_netlist.physical_cells((CASES / "supply_logic.def").read_text()) if physical else None
-    module = counter(text)
-    return module, gate_netlist.convert(module, library, directions, placed)
+    module = counter(kit, text)
+    return module, gate_netlist.convert(module, library, placed)
 
 
 def instance_lines(conversion):
@@ -38,9 +39,9 @@ def instance_lines(conversion):
 
 # conversion of a known netlist
 
-def test_ports_are_bit_blasted_from_the_msb(kit):
+def test_signal_ports_come_first_and_supplies_last(kit):
     _, conversion = converted(kit)
-    assert conversion.lines[0] == ".subckt counter q_1 q_0 clk en rst_n vpwr vgnd"
+    assert conversion.lines[0] == ".subckt counter clk en q_0 q_1 rst_n vpwr vgnd"
     assert conversion.ports[-2:] == ["vpwr", "vgnd"]
     assert conversion.lines[-1] == ".ends counter"
 
@@ -55,71 +56,82 @@ def test_pins_follow_the_kit_subckt_order(kit):
     assert lines["xoutput1"] == ["count_1", "vgnd", "vgnd", "vpwr", "vpwr", "q_1", "sky130_fd_sc_hd__buf_4"]
 
 
-def test_open_outputs_get_their_own_nodes(kit):
-    _, conversion = converted(kit)
-    lines = instance_lines(conversion)
-    assert lines["xtie"][4] == "high"
-    assert lines["xtie"][5] == "tie_LO_open"
-    assert lines["x_2_"][6] == "_2__COUT_open"
+def test_pins_are_matched_by_name_when_the_orders_differ(kit):
+    library, masters = kit
+    reordered = dict(masters)
+    reordered["sky130_fd_sc_hd__inv_1"] = ["Y", "A", "VGND", "VNB", "VPB", "VPWR"]
+    text = (CASES / "supply_logic.cdl").read_text().replace("X_1_ count\\[0\\] VSS VSS VDD VDD next0",
+                                                            "X_1_ next0 count\\[0\\] VSS VSS VDD VDD")
+    module = gate_netlist.read_cdl(text, reordered)
+    lines = instance_lines(gate_netlist.convert(module, library))
+    assert lines["x_1_"] == ["count_0", "vgnd", "vgnd", "vpwr", "vpwr", "next0", "sky130_fd_sc_hd__inv_1"]
+
+
+def test_continued_cards_and_escaped_names_are_read(kit):
+    module = counter(kit)
+    flop = next(instance for instance in module.instances if instance.cell == "sky130_fd_sc_hd__dfrtp_1")
+    assert flop.name == "count[0]$_DFF_PN0_"
+    assert flop.pins["Q"] == "count[0]" and flop.pins["CLK"] == "gclk"
 
 
 def test_placed_cells_without_devices_are_left_out_and_decaps_kept(kit):
     _, conversion = converted(kit)
-    assert dict(conversion.left_out) == {"sky130_fd_sc_hd__fill_1": 2, "sky130_fd_sc_hd__tapvpwrvgnd_1": 1}
+    assert dict(conversion.left_out) == {"sky130_fd_sc_hd__fill_1": 2, "sky130_fd_sc_hd__tapvpwrvgnd_1": 2}
     assert dict(conversion.added) == {"sky130_fd_sc_hd__decap_3": 1}
     assert instance_lines(conversion)["xphysical_decap_0"] == ["vgnd", "vgnd", "vpwr", "vpwr", "sky130_fd_sc_hd__decap_3"]
 
 
-def test_definitions_skip_cells_already_defined(kit):
+def test_definitions_are_the_kit_text_of_the_cells_used(kit):
     library, _ = kit
     _, conversion = converted(kit)
-    texts = gate_netlist.definitions(library, conversion.cells, {"sky130_fd_sc_hd__dfrtp_1"})
+    texts = gate_netlist.definitions(library, conversion.cells)
     names = [text.split()[1] for text in texts]
-    assert "sky130_fd_sc_hd__dfrtp_1" not in names
     assert "sky130_fd_sc_hd__dlclkp_1" in names and "sky130_fd_sc_hd__decap_3" in names
+    assert "sky130_fd_sc_hd__tapvpwrvgnd_1" not in names
     assert all(text.startswith(".subckt") and text.rstrip().endswith(".ends") for text in texts)
 
 
+def test_pins_on_continuation_lines_are_read():
+    library = gate_netlist.read_subcircuits(".subckt wide a b\n+ c d\nm1 a b c d nfet\n.ends wide\n")
+    assert library["wide"]["pins"] == ["a", "b", "c", "d"]
+    assert library["wide"]["devices"] == 1
+
+
 def test_missing_cell_fails(kit):
-    text = (CASES / "supply_logic.v").read_text().replace("sky130_fd_sc_hd__inv_1", "nokit_inv_1")
+    text = (CASES / "supply_logic.cdl").read_text().replace("sky130_fd_sc_hd__inv_1", "nokit_inv_1")
     with pytest.raises(gate_netlist.GateNetlistError, match="nokit_inv_1"):
         converted(kit, text)
 
 
-def test_unknown_pin_fails(kit):
-    text = (CASES / "supply_logic.v").read_text().replace(".Y(next0)", ".Z(next0)")
-    with pytest.raises(gate_netlist.GateNetlistError, match="no signal pin Z"):
+def test_wrong_net_count_fails(kit):
+    text = (CASES / "supply_logic.cdl").read_text().replace("X_1_ count\\[0\\] VSS", "X_1_ VSS")
+    with pytest.raises(gate_netlist.GateNetlistError, match="5 nets for the 6 pins"):
         converted(kit, text)
 
 
-def test_unconnected_input_fails(kit):
-    text = (CASES / "supply_logic.v").read_text().replace("(.A(high),\n    .B(high));", "(.A(high));")
-    with pytest.raises(gate_netlist.GateNetlistError, match="input B of spare"):
+def test_power_pin_on_a_signal_net_fails(kit):
+    text = (CASES / "supply_logic.cdl").read_text().replace("Xoutput0 count\\[0\\] VSS VSS VDD VDD",
+                                                            "Xoutput0 count\\[0\\] VSS VSS VDD en")
+    with pytest.raises(gate_netlist.GateNetlistError, match="VDD and en both reach the vpwr pins"):
         converted(kit, text)
 
 
-@pytest.mark.parametrize("line", [" assign q[0] = en;\n", " wire [1:0 broken;\n", " always @(posedge clk) ;\n",
-                                  " sky130_fd_sc_hd__inv_1 bad (.A(en) .Y(next0));\n", " wire # ;\n"])
-def test_unparsed_line_fails(line):
-    text = (CASES / "supply_logic.v").read_text().replace("endmodule", line + "endmodule")
+@pytest.mark.parametrize("line", ["M1 a b c d nfet_01v8\n", "+ stray\n.ENDS counter\n", "R1 a b 1k\n",
+                                  ".SUBCKT other a\n"])
+def test_unparsed_card_fails(kit, line):
+    text = (CASES / "supply_logic.cdl").read_text().replace(".ENDS counter\n", line + ".ENDS counter\n")
     with pytest.raises(gate_netlist.GateNetlistError):
-        counter(text)
+        counter(kit, text)
 
 
-def test_undeclared_net_fails():
-    text = (CASES / "supply_logic.v").read_text().replace(".D(sum1)", ".D(sum2)")
-    with pytest.raises(gate_netlist.GateNetlistError, match="sum2"):
-        counter(text)
-
-
-def test_unclosed_module_fails():
-    text = (CASES / "supply_logic.v").read_text().replace("endmodule", "")
-    with pytest.raises(gate_netlist.GateNetlistError):
-        counter(text)
+def test_unclosed_subcircuit_fails(kit):
+    text = (CASES / "supply_logic.cdl").read_text().replace(".ENDS counter", "")
+    with pytest.raises(gate_netlist.GateNetlistError, match="no complete subcircuit"):
+        counter(kit, text)
 
 
 def test_placed_cell_count_must_match_the_def():
-    text = (CASES / "supply_logic.def").read_text().replace("COMPONENTS 13", "COMPONENTS 14")
+    text = (CASES / "supply_logic.def").read_text().replace("COMPONENTS 14", "COMPONENTS 15")
     with pytest.raises(gate_netlist.GateNetlistError, match="declared"):
         gate_netlist.physical_cells(text)
 
@@ -145,10 +157,10 @@ def test_storage_nodes_exist_in_the_kit(kit):
 
 
 def test_flip_flop_without_known_storage_nodes_fails(kit):
-    text = (CASES / "supply_logic.v").read_text().replace(
-        "sky130_fd_sc_hd__dfrtp_1 \\count[1]", "sky130_fd_sc_hd__dfrbp_1 \\count[1]")
-    with pytest.raises(gate_netlist.GateNetlistError, match="dfrbp_1"):
-        converted(kit, text)
+    text = (CASES / "supply_logic.cdl").read_text().replace(
+        "VDD VDD count\\[1\\]\n+ sky130_fd_sc_hd__dfrtp_1", "VDD VDD count\\[1\\]\n+ sky130_fd_sc_hd__dfrtn_1")
+    with pytest.raises(gate_netlist.GateNetlistError, match="dfrtn_1"):
+        converted(kit, text, physical=False)
 
 
 def test_missing_register_state_fails(kit):
@@ -158,8 +170,8 @@ def test_missing_register_state_fails(kit):
 
 
 def test_inverted_flip_flop_output_fails(kit):
-    text = (CASES / "supply_logic.v").read_text().replace(".Q(\\count[1] )", ".Q(sum1)")
-    text = text.replace(".D(sum1)", ".D(\\count[1] )")
+    text = (CASES / "supply_logic.cdl").read_text().replace("VDD VDD count\\[1\\]\n", "VDD VDD sum1\n")
+    text = text.replace("gclk sum1 rst_n", "gclk count\\[1\\] rst_n")
     module, conversion = converted(kit, text)
     with pytest.raises(gate_netlist.GateNetlistError, match="count\\[1\\]"):
         gate_netlist.initial_conditions(module, conversion, {"count[0]": 1, "count[1]": 0, "clock_gate": 0},
@@ -214,23 +226,32 @@ def test_truncated_record_fails():
 
 # currents
 
+def currents(modulator="supply_modulator.log", logic="supply_state_hold.log"):
+    return supply_current.currents((CASES / modulator).read_text(), (CASES / logic).read_text())
+
+
 def test_currents_add_both_supplies():
-    figures = supply_current.currents((CASES / "supply_state_hold.log").read_text())
+    figures = currents()
     assert figures["modulator_ua"] == pytest.approx(511.0)
     assert figures["logic_ua"] == pytest.approx(2.0)
     assert figures["idd_ua"] == pytest.approx(513.0)
     assert figures["iref_ua"] == pytest.approx(30.0)
 
 
+def test_currents_with_the_records_swapped_fail():
+    with pytest.raises(ngspice.SimulationError):
+        currents("supply_state_hold.log", "supply_modulator.log")
+
+
 def test_currents_missing_source_fails():
     with pytest.raises(ngspice.SimulationError, match="logic_avg"):
-        supply_current.currents((CASES / "supply_state_truncated.log").read_text())
+        currents(logic="supply_state_truncated.log")
 
 
 def test_current_into_a_source_fails():
     text = (CASES / "supply_state_hold.log").read_text().replace("-2.00000e-06", "2.00000e-06")
     with pytest.raises(supply_current.SupplyError, match="logic_ua"):
-        supply_current.currents(text)
+        supply_current.currents((CASES / "supply_modulator.log").read_text(), text)
 
 
 def test_bench_wires_every_logic_port(kit):
@@ -247,7 +268,7 @@ def test_missing_kit_fails(monkeypatch):
 
 def test_missing_flow_results_fail(tmp_path):
     with pytest.raises(supply_current.SupplyError, match="6_final"):
-        supply_current.logic_netlist("", results=tmp_path)
+        supply_current.logic_netlist(results=tmp_path)
 
 
 def test_no_pdk_root_fails(monkeypatch):

@@ -24,7 +24,7 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 | trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.200 to 0.210, 0.205 to 0.211 and 0.206 to 0.228 mV at tt, ss and ff | trim_dac, extracted preamplifier and trim DAC |
 | trim_cover, trim range left beyond the offset | at least 0 mV | 9.02, 7.46 and 10.51 mV, worst of 30 samples at tt, ss and ff | calibration, extracted latch, preamplifier and trim DAC |
 | offset_sigma, before-trim offset (reported) | none | 1.64, 1.98 and 1.68 mV at tt, ss and ff | calibration, as above |
-| supply_current | at most 600 uA | 511 uA at tt, logic not included, so not judged with the logic (its share is not measured) | supply_current, extracted latch, preamplifier and trim DAC |
+| supply_current | at most 600 uA | 512.3 uA at tt, of which the logic draws 1.48 uA after calibration | supply_current (signoff sim at tt on this tree), extracted latch, preamplifier and trim DAC, and the routed logic on the kit's cell SPICE in a run of its own |
 | comparator_noise, sampled at the strobe at B (project row) | at most 45 uV | 83.5, 76.6 and 100.7 uV at tt, ss and ff, not met | comparator_noise, estimate from .noise, extracted latch, preamplifier and trim DAC |
 | cal_short_residual, input-referred with ±0.5 V applied (project row) | at most 0.5 mV | 0.210, 0.321 and 0.169 mV, worst of 0, 27 and 70 C | cal_short, schematic loop filter |
 | trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.205 to 0.212, 0.204 to 0.212 and 0.221 to 0.231 mV over 30 samples at tt, ss and ff | calibration |
@@ -37,7 +37,7 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 | cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.49 to +0.49, −0.55 to +0.73 and −0.37 to +0.67 mV over 30 samples and three inputs at tt, ss and ff | calibration, model with the logic, trip points of each sample from the extracted quantizer |
 | cal_clocks, clocks from reset to done | at most 30,000 | 29,164 for every sample and input | calibration, model with the logic |
 | logic_bench and logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic_bench, RTL with the model in Icarus |
-| logic_violations, logic_setup_slack, logic_hold_slack | 0, at least 0 ns, at least 0 ns | 0 violations, setup 1.72 ns and hold 0.17 ns (worst of ss_n40C_1v28 and ff_n40C_1v56, 5% derate) | logic_flow, stock OpenROAD flow on sky130_fd_sc_hd |
+| logic_violations, logic_setup_slack, logic_hold_slack | 0, at least 0 ns, at least 0 ns | 0 violations, setup 0.70 ns and hold 0.24 ns (worst of ss_n40C_1v28 and ff_n40C_1v56, 5% derate) | logic_flow (signoff sim on this tree), stock OpenROAD flow on sky130_fd_sc_hd |
 
 The spectrum of that tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures, the comparator noise method and the drawn blocks.
 
@@ -66,7 +66,7 @@ The machine needs ngspice, Icarus Verilog (iverilog and vvp), Yosys, OpenROAD wi
 | `make check` | runs the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/`, and prints the open rows |
 | `make sim BENCH=trim_dac CORNER=ss` | runs one bench at one corner |
 | `make layout` | draws the latch, trim DAC and preamplifier into `build/gds/` and extracts them |
-| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/` (about 4 minutes) |
+| `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/`, and writes its routed netlist as CDL for the supply bench (about 4 minutes) |
 | `make plots` | remakes the datasheet's plots in `doc/` from the last `signoff run` of the main configuration |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, and dc_transfer at two of them (about an hour) |
 | `make tone-tight` | runs the tone and the trip sweep at reltol 1e-5 (several hours) |
