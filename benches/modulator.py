@@ -28,21 +28,7 @@ def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_sh
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        *top_level(),
-        f"vsupply vdd 0 {vdd}",
-        f"vreference vref_source 0 {vref}",
-        "rreference vref_source vref 10",
-        f"vinp inp_source 0 {vicm + vdiff / 2}",
-        f"vinn inn_source 0 {vicm - vdiff / 2}",
-        "rsourcep inp_source inp 1k",
-        "rsourcen inn_source inn 1k",
-        f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
-        "rclock clk_source clk 50",
-        f"vcal cal_short 0 {vdd if cal_short else 0}",
-        *trim_sources(code, vdd),
-        "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
-        "cdout dout 0 5f",
-        *initial_lines(),
+        *testbench(vdd, vref, vicm, vdiff, code, cal_short),
         ".control",
         "save v(dout)",
         f"tran {step} {cycles * PERIOD} {save_from * PERIOD}",
@@ -52,6 +38,31 @@ def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_sh
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def clock_source(vdd):
+    return [f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
+            "rclock clk_source clk 50"]
+
+
+def testbench(vdd, vref, vicm, vdiff, code=64, cal_short=0):
+    """The modulator with its sources, through the 1 kOhm input resistors and the 50 Ohm clock driver."""
+    return [
+        *top_level(),
+        f"vsupply vdd 0 {vdd}",
+        f"vreference vref_source 0 {vref}",
+        "rreference vref_source vref 10",
+        f"vinp inp_source 0 {vicm + vdiff / 2}",
+        f"vinn inn_source 0 {vicm - vdiff / 2}",
+        "rsourcep inp_source inp 1k",
+        "rsourcen inn_source inn 1k",
+        *clock_source(vdd),
+        f"vcal cal_short 0 {vdd if cal_short else 0}",
+        *trim_sources(code, vdd),
+        "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
+        "cdout dout 0 5f",
+        *initial_lines(),
+    ]
 
 
 def top_level():

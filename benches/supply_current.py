@@ -117,31 +117,12 @@ def ic_lines(values, per_line=4):
     return [".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
-def clock_source(vdd):
-    return [f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {modulator.PERIOD / 2 - 100e-12} {modulator.PERIOD})",
-            "rclock clk_source clk 50"]
-
-
 def modulator_deck(env):
-    vicm = float(env["vicm"])
     lines = [
         "* supply current of the modulator while converting",
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
-        *modulator.top_level(),
-        f"vsupply vdd 0 {env['vdd']}",
-        f"vreference vref_source 0 {float(env['vref'])}",
-        "rreference vref_source vref 10",
-        f"vinp inp_source 0 {vicm + VDIFF / 2}",
-        f"vinn inn_source 0 {vicm - VDIFF / 2}",
-        "rsourcep inp_source inp 1k",
-        "rsourcen inn_source inn 1k",
-        *clock_source(env["vdd"]),
-        *modulator.trim_sources(64, env["vdd"]),
-        "vcal cal_short 0 0",
-        "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
-        "cdout dout 0 5f",
-        *modulator.initial_lines(),
+        *modulator.testbench(env["vdd"], float(env["vref"]), float(env["vicm"]), VDIFF),
         ".control",
         "save vsupply#branch vreference#branch",
         f"tran {STEP} {STOP}",
@@ -165,7 +146,7 @@ def logic_deck(env, conversion, cells, logic_ic):
         *cells,
         *conversion.lines,
         f"vlogic vdd_logic 0 {vdd}",
-        *clock_source(vdd),
+        *modulator.clock_source(vdd),
         f"vdout dout_source 0 pulse(0 {vdd} 0.5n 100p 100p {period - 100e-12} {2 * period})",
         "rdout dout_source dout 50",
         "cdone done 0 5f",
