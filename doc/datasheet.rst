@@ -294,7 +294,7 @@ Results
 
 The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128 at −0.25, 0 and +0.25 V. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B once moved the mean by 0.039 of full scale at ss. The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The model runs the same inputs at the same corner, with the parameters of that corner.
 
-The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current is the sum of two transients at tt (supply_current, signoff sim on this tree). The modulator converts a 0.1 V input for 3 us and draws 510.8 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone for four clock periods in its calibrated state, with its clock gated and dout toggling every period, and draws 1.48 uA. It is not simulated inside the modulator's transient, because its 6,900 transistors would make that run many times longer.
+The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current is the sum of two transients at tt (supply_current, signoff sim on this tree). The modulator converts a 0.1 V input for 3 us and draws 510.8 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone for four clock periods in its calibrated state, with its clock gated and dout toggling every period, and draws 1.48 uA. It is not simulated inside the modulator's transient, because its 6,450 transistors would make that run many times longer.
 
 The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.2 to 65.1 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB, and they are recorded in the design notes. The model's noiseless tone on the transistors' stimulus and record gave 70.39 dB in the sign-off run against the transistors' 63.20 dB, and 63.75 dB on the same record in a run outside signoff whose parameters differed by at most 1%. A noiseless 2048-cycle record scatters by several dB with such changes, so the single-record comparison does not decide the model's accuracy, and the row stands open in signoff/pending. The DC transfer agrees within 0.78% FS at every corner.
 

@@ -354,9 +354,9 @@ signoff hands a deck's post script a SIGNOFF_HEADER path in the run folder but w
 Supply current with the calibration logic
 -----------------------------------------
 
-The first bench put the flow's routed netlist, as instances of the kit's cell SPICE, into the modulator's 3 us converting transient. At tt that run had not finished after signoff's 30 minutes, and a 40 ns transient of the logic alone had not left ngspice's set-up after 105 s with 2.3 GB in use. The logic alone, now 708 cells and about 6,900 transistors, behaves the same way without a start-up file (still in set-up after 3.5 minutes with 1.2 GB, run outside signoff). ngspice's default reading copies every binned model of the kit's transistor subcircuits into each instance. The hsa compatibility mode, which signoff's start-up file sets for command benches, took the same deck through set-up in under 45 s with 384 MB, and four clock periods in 4.3 minutes in all (run outside signoff). The bench therefore simulates the logic alone over four periods, in its calibrated state with its clock gated, and adds its supply current to that of the modulator's converting transient. The routed netlist is read from the CDL that OpenROAD writes against the kit's cell netlist, and its pins are matched by name to the kit's cell SPICE.
+The first bench put the flow's routed netlist, as instances of the kit's cell SPICE, into the modulator's 3 us converting transient. At tt that run had not finished after signoff's 30 minutes, and a 40 ns transient of the logic alone had not left ngspice's set-up after 105 s with 2.3 GB in use. The logic alone, 497 cells with devices and 6,858 transistors at the time, behaved the same way without a start-up file (still in set-up after 3.5 minutes with 1.2 GB, run outside signoff). ngspice's default reading copies every binned model of the kit's transistor subcircuits into each instance. The hsa compatibility mode, which signoff's start-up file sets for command benches, took the same deck through set-up in under 45 s with 384 MB, and four clock periods in 4.3 minutes in all (run outside signoff). The bench therefore simulates the logic alone over four periods, in its calibrated state with its clock gated, and adds its supply current to that of the modulator's converting transient. The routed netlist is read from the CDL that OpenROAD writes against the kit's cell netlist, and its pins are matched by name to the kit's cell SPICE.
 
-The first run of the logic alone drew 41 uA after calibration (run outside signoff). The reset synchroniser ran on the free-running clock, so the clock tree that the flow built for it (a delay chain and four sky130_fd_sc_hd__clkbuf_16) toggled every period, as did the root buffers in front of the clock gate. The synchroniser now runs on the gated clock. The gate is open while done is low, and done is cleared with the synchroniser by rst_n, so the search starts after the same two edges. After calibration only the clock gate's input toggles, and the logic draws 1.48 uA (supply_current at tt, signoff sim). With the new placement the setup slack at ss_n40C_1v28 fell from 1.72 to 0.70 ns (logic_flow). Its worst path is now the cal_short output, through 3.18 ns of gated clock tree, the flip-flop and an output delay buffer of 4.42 ns, against the 2 ns output delay of the constraints.
+The first run of the logic alone drew 41 uA after calibration (run outside signoff). The reset synchroniser ran on the free-running clock, so the clock tree that the flow built for it (a delay chain and four sky130_fd_sc_hd__clkbuf_16) toggled every period, as did the root buffers in front of the clock gate. The synchroniser now runs on the gated clock. The gate is open while done is low, and done is cleared with the synchroniser by rst_n, so the search starts after the same two edges. After calibration only the clock gate's input toggles, and the logic, now 488 cells with devices and 6,450 transistors, draws 1.48 uA (supply_current at tt, signoff sim). With the new placement the setup slack at ss_n40C_1v28 fell from 1.72 to 0.70 ns (logic_flow). Its worst path is now the cal_short output, through 3.18 ns of gated clock tree, the flip-flop and an output delay buffer of 4.42 ns, against the 2 ns output delay of the constraints.
 
 Crossings
 ---------
