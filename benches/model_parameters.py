@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from analysis import bitstream, ngspice  # noqa: E402
-import calibration  # noqa: E402
+import quantizer_bench  # noqa: E402
 import comparator_noise  # noqa: E402
 import model  # noqa: E402
 
@@ -291,11 +291,11 @@ def quantizer_deck(env, trip=None):
 
     With trip given, the bisection is left out and the overdrives are taken from that trip point."""
     vdd = env["vdd"]
-    lines = calibration.quantizer_lines(env, "model parameters, quantizer trip point and timing")
+    lines = quantizer_bench.quantizer_lines(env, "model parameters, quantizer trip point and timing")
     lines += ["set num_threads=1", "save v(clk) v(strobe) v(xlatch.outp) v(xlatch.outn)"]
-    lines += calibration.code_lines(64, vdd)
+    lines += quantizer_bench.code_lines(64, vdd)
     if trip is None:
-        lines += calibration.search_lines(vdd, calibration.NEAR_SPAN, calibration.NEAR_STEPS)
+        lines += quantizer_bench.search_lines(vdd, quantizer_bench.NEAR_SPAN, quantizer_bench.NEAR_STEPS)
         lines += ["let trip = ($low + $high) / 2"]
     else:
         lines += [f"let trip = {float(trip)!r}"]
@@ -304,7 +304,7 @@ def quantizer_deck(env, trip=None):
         lines += [
             f"let level = trip + {overdrive}",
             "set level = $&level",
-            *calibration.input_lines("$level"),
+            *quantizer_bench.input_lines("$level"),
             # a fine step fails on the second falling edge of this clock, so the run stops before it
             f"tran {TIMING_STEP} {1.45 * PERIOD}",
             "let split = abs(v(xlatch.outp) - v(xlatch.outn))",

@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from analysis import ngspice, trip  # noqa: E402
-import calibration  # noqa: E402
+import quantizer_bench  # noqa: E402
 
 CODE = 63
 SEARCH_STEPS = 12
@@ -15,9 +15,9 @@ POINTS = 21
 
 def deck(env):
     vdd = env["vdd"]
-    lines = calibration.quantizer_lines(env, f"quantizer decisions across its trip point at code {CODE}")
-    lines += calibration.code_lines(CODE, vdd)
-    lines += calibration.search_lines(vdd, calibration.NEAR_SPAN, SEARCH_STEPS)
+    lines = quantizer_bench.quantizer_lines(env, f"quantizer decisions across its trip point at code {CODE}")
+    lines += quantizer_bench.code_lines(CODE, vdd)
+    lines += quantizer_bench.search_lines(vdd, quantizer_bench.NEAR_SPAN, SEARCH_STEPS)
     lines += [
         "let centre = ($low + $high) / 2",
         "set centre = $&centre",
@@ -26,7 +26,7 @@ def deck(env):
         f"repeat {POINTS}",
         f"  let volts = $centre - {SWEEP / 2} + $point * {SWEEP / (POINTS - 1)}",
         "  set volts = $&volts",
-        *["  " + line for line in calibration.input_lines("$volts") + calibration.decision_lines()],
+        *["  " + line for line in quantizer_bench.input_lines("$volts") + quantizer_bench.decision_lines()],
         "  echo decision = $&decided",
         "  let next = $point + 1",
         "  set point = $&next",
