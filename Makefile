@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: setup test check signoff tone tone-tight sim crossings flow plots clean
+.PHONY: setup test check signoff tone tone-tight sim crossings scan flow plots clean
 
 setup:
 	@for tool in ngspice signoff stdbuf iverilog vvp yosys openroad sta; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -41,6 +41,11 @@ sim: setup layout flow
 
 crossings: setup layout
 	bash benches/crossings.sh
+
+# sndr scans of the model over comparator noise and loop variants, on each corner's sign-off parameter set (about 40 minutes)
+scan: setup layout
+	for corner in tt ss ff; do signoff sim signoff/mauve_delta.toml sndr --corner $$corner --out build/sim-sndr-$$corner -j 1 || exit 1; done
+	$(PYTHON) benches/model_scan.py --out build/scan
 
 # the calibration logic through the stock OpenROAD flow, into build/flow
 flow:

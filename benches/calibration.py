@@ -44,8 +44,9 @@ def main():
     # a mismatch sample's latch can decide the 20 mV split of the nominal packet run the other way
     fixed.update(model_parameters.dac_parameters(env, split=LATCH_SPLIT)[0])
     parameters, checks, _ = model_parameters.measure(env, parts=("loop", "timing", "comparator"), fixed=fixed)
-    # the loop filter's own mismatch with the short closed, which the matched model leaves out
+    # the loop filter's current with the short closed, which the model's drawn sides carry into the search
     print(f"short_offset_mv = {checks['short_offset_mv']:.4f}")
+    print("* sides, p less n over their mean: " + ", ".join(f"{name} {parameters[name]:+.5f}" for name in model.MISMATCH))
     seed = int(env["seed"] or 1)
     for index, volts in enumerate(MODEL_INPUTS):
         found = model.calibrate(parameters, env["dir"] / f"model{index}", vdc=volts, seed=seed + index)

@@ -16,6 +16,11 @@ FULL_SCALE = 0.5
 OFFSET_CYCLES = 16384
 OFFSET_SETTLE = 256
 NOISE_PARTS = {"comparator": 1, "resistor": 2, "ktc": 4}
+# each side's value over the mean of the two, p less n, for the loop filter and the two packets
+MISMATCH = (
+    "rin_first_mismatch", "rin_second_mismatch", "c1_mismatch", "r2_mismatch", "c2_mismatch",
+    "dac1_mismatch", "dac2_mismatch",
+)
 NAMES = (
     "source_resistance", "rin", "r2", "c1", "c2",
     "dac1_cd", "dac1_vl", "dac1_cp", "dac1_sign",
@@ -24,6 +29,7 @@ NAMES = (
     "latch_tau", "latch_reference_input", "latch_reference_time",
     "trip_code0", "trip_code63", "trip_code64", "trip_code127",
     "cal_residual", "comparator_noise", "temperature",
+    *MISMATCH,
 )
 FAILURE = re.compile(r"(?im)^.*\b(fatal|error)\b.*$")
 
@@ -127,14 +133,16 @@ def read_bits(path, cycles):
 
 
 def run(parameters, folder, trim=64, vdc=0.0, tone=None, cycles=256, settle=128, noise=False, seed=1,
-        noise_parts=tuple(NOISE_PARTS), name="record"):
+        noise_parts=tuple(NOISE_PARTS), name="record", image=None):
     """The model alone: bits read mid-period for cycles after settle cycles from the settled common mode.
 
-    tone is (amplitude, frequency, start) in volts, hertz and seconds, or None for a DC input."""
+    tone is (amplitude, frequency, start) in volts, hertz and seconds, or None for a DC input. image is
+    a compiled model_top to reuse, else the model is compiled in folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = parameter_file(parameters, folder)
-    image = compile_top(folder, MODEL_TOP, [MODEL], "model_top")
+    if image is None:
+        image = compile_top(folder, MODEL_TOP, [MODEL], "model_top")
     record = folder / f"{name}.txt"
     record.unlink(missing_ok=True)
     mask = sum(NOISE_PARTS[part] for part in noise_parts)

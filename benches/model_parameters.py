@@ -54,7 +54,8 @@ def files(env):
 
 def loop_deck(env):
     """Three copies of the loop filter: A driven for Rin, R2 and C1, B driven for C2 with the
-    preamplifier on it, and a free one for .noise. The first copy also gives the short's residual."""
+    preamplifier on it, and a free one for .noise. The first copy also gives the short's residual,
+    and each side's halves of Rin, C1, R2 and C2, which a mismatch sample draws apart."""
     vdd, vicm = env["vdd"], float(env["vicm"])
     lines = [
         "* model parameters, loop filter",
@@ -71,7 +72,7 @@ def loop_deck(env):
         f"vap ap 0 dc {VA} ac 1",
         f"van an 0 dc {VA}",
         f"vbp bp 0 dc {VB}",
-        f"vbn bn 0 dc {VB}",
+        f"vbn bn 0 dc {VB} ac 1",
         "xdriven inp inn ap an bp bn cal_short vdd 0 loop_filter",
         f"vinp2 inp2_source 0 dc {vicm}",
         f"vinn2 inn2_source 0 dc {vicm}",
@@ -111,6 +112,16 @@ def loop_deck(env):
         f"let c_a = imag(ya) / (2 * pi * {PROBE_HZ})",
         f"let c_b = imag(yb) / (2 * pi * {PROBE_HZ})",
         *[f"print {name}" for name in ("r_total", "r_source", "r2_inverse", "c_a", "c_b")],
+        *side_lines("p", "n"),
+        # the other side of each integrator, driven alone
+        "alter @vap[acmag] = 0",
+        "alter @vbn[acmag] = 0",
+        "alter @van[acmag] = 1",
+        "alter @vbp[acmag] = 1",
+        f"ac lin 1 {PROBE_HZ} {PROBE_HZ}",
+        *side_lines("n", "p"),
+        "alter @van[acmag] = 0",
+        "alter @vbp[acmag] = 0",
     ]
     for short in (0, 1):
         for sign, name in ((1, "plus"), (-1, "minus")):
@@ -134,6 +145,29 @@ def loop_deck(env):
     return "\n".join(lines) + "\n"
 
 
+def side_lines(first, second):
+    """Rin's halves and C1 of side first, with its A driven, and C2 and R2 of side second, with its B driven."""
+    omega = 2 * math.pi * PROBE_HZ
+    return [
+        f"let through_{first} = -i(vsense{first})",
+        f"let rin_first_{first} = real((v(xdriven.mid{first}) - v(in{first})) / through_{first})",
+        f"let rin_second_{first} = real((v(a{first}) - v(xdriven.mid{first})) / through_{first})",
+        f"let c1_{first} = imag(-i(va{first})) / {omega!r}",
+        f"let r2_{second} = real(-1 / i(vb{second}))",
+        f"let c2_{second} = imag(-i(vb{second})) / {omega!r}",
+        *[f"print {name}_{side}" for name, side in (("rin_first", first), ("rin_second", first), ("c1", first),
+                                                    ("r2", second), ("c2", second))],
+    ]
+
+
+def mismatch(values):
+    """p less n over the mean of the two, refusing a value that is not positive."""
+    plus, minus = values
+    if not (plus > 0 and minus > 0):
+        raise ParameterError(f"a side measured {plus:g} against {minus:g}")
+    return (plus - minus) / ((plus + minus) / 2)
+
+
 def loop_parameters(env):
     text = ngspice.run(loop_deck(env), env["dir"], "model_loop")
     value = lambda name: ngspice.measured(text, name)  # noqa: E731
@@ -145,6 +179,8 @@ def loop_parameters(env):
         raise ParameterError(f"the loop filter gave R {source:g}/{total:g}, R2 {r2:g}, C1 {c1:g}, C2 {c2:g}")
     residual, short_offset = short_residual(value("loop_plus_0"), value("loop_minus_0"),
                                             value("loop_plus_1"), value("loop_minus_1"))
+    sides = {name: mismatch([value(f"{name}_{side}") for side in "pn"])
+             for name in ("rin_first", "rin_second", "c1", "r2", "c2")}
     return {
         "source_resistance": source,
         "rin": total - source,
@@ -152,6 +188,7 @@ def loop_parameters(env):
         "c1": c1,
         "c2": c2,
         "cal_residual": residual,
+        **{f"{name}_mismatch": value for name, value in sides.items()},
     }, {"loop_noise_uv": value("loop_noise_uv"), "cal_residual_mv": residual * FULL_SCALE_INPUT * 1e3,
         "short_offset_mv": short_offset * 1e3}
 
@@ -269,8 +306,11 @@ def dac_fit(time, wave, vdd):
         cd = window_charge / fall
         cp = (charges[1, idle_one] + charges[0, idle_zero]) / 2 / held
         dumped = (charges[1, dumped_one] + charges[0, dumped_zero]) / 2
+        # each side's own packet, without the undumped side's share that both sides carry
+        packet = {node[1]: charges[bit, node] - cp * held for bit, node in ((1, dumped_one), (0, dumped_zero))}
         found.update({f"dac{dac}_cd": cd, f"dac{dac}_vl": (dumped - cp * held) / cd - held,
-                      f"dac{dac}_cp": cp, f"dac{dac}_sign": sign})
+                      f"dac{dac}_cp": cp, f"dac{dac}_sign": sign,
+                      f"dac{dac}_mismatch": mismatch([packet["p"], packet["n"]])})
         checks.update({f"packet{dac}_fc": dumped * 1e15, f"idle{dac}_fc": cp * held * 1e15,
                        f"vl{dac}_deadline": across(deadline)})
     return found, checks

@@ -231,3 +231,46 @@ def test_calibration_trims_out_a_quantizer_offset(tmp_path):
     assert found["clocks"] <= 30000
     assert found["code"] in (78, 79)
     assert abs(found["offset_mv"]) < 0.5
+
+
+# loop filter mismatch
+
+def test_matched_sides_give_the_model_of_one_side(tmp_path):
+    cycles = decimation.prime_cycles(150e3, 64e6, 8192)
+    tone = (0.25, cycles * 64e6 / 8192, 0.0)
+    matched = model.run(nominal(), tmp_path, tone=tone, cycles=8192, settle=256, name="matched")
+    drawn = model.run(nominal(c1_mismatch=0.01, c2_mismatch=-0.01, r2_mismatch=0.01), tmp_path, tone=tone,
+                      cycles=8192, settle=256, name="drawn")
+    assert not np.array_equal(matched, drawn)
+    assert abs(matched.mean() - drawn.mean()) < 0.002
+
+
+@pytest.mark.parametrize("mismatch, expected_mv", [(0.02, -2.45), (-0.02, 2.45)])
+def test_calibration_leaves_the_first_halves_mismatch_in(tmp_path, mismatch, expected_mv):
+    # with the short closed the midpoints are tied, so only the second halves reach the search, and they
+    # carry (vicm - V_A) * Rin/2 / (source + Rin) of the common mode, the same as in operation
+    found = model.calibrate(nominal(rin_first_mismatch=mismatch), tmp_path, vdc=0.0, seed=1)
+    assert found["done"]
+    assert found["offset_mv"] == pytest.approx(expected_mv, abs=0.4)
+
+
+def test_calibration_trims_out_the_second_halves_mismatch(tmp_path):
+    found = model.calibrate(nominal(rin_second_mismatch=0.02), tmp_path, vdc=0.0, seed=1)
+    assert found["done"]
+    assert abs(found["offset_mv"]) < 0.4
+
+
+def test_open_loop_filter_mismatch_moves_the_offset(tmp_path):
+    # Rin of the p side 2% above the n side's takes 0.25 V * 2% * Rin / (source + Rin) off the p side's current
+    matched = model.run(nominal(), tmp_path, cycles=16384, settle=256, name="matched")
+    drawn = model.run(nominal(rin_first_mismatch=0.02, rin_second_mismatch=0.02), tmp_path, cycles=16384,
+                      settle=256, name="drawn")
+    shift_mv = (2 * drawn.mean() - 1 - (2 * matched.mean() - 1)) * model.FULL_SCALE * 1e3
+    assert shift_mv == pytest.approx(-0.25 * 0.02 * 50 / 51 * 1e3, abs=0.4)
+
+
+def test_parser_refuses_a_mismatch_beyond_one(tmp_path):
+    path = model.write_parameters(nominal(dac1_mismatch=1.5), tmp_path / "p.parameters")
+    image = model.compile_top(tmp_path, model.MODEL_TOP, [model.MODEL], "model_top")
+    with pytest.raises(model.ModelError, match="(?i)fatal"):
+        model.simulate(image, [f"+parameters={path}", "+cycles=16", "+settle=0"], tmp_path, "bad")

@@ -29,8 +29,8 @@ def deadline(cycle):
     return mp.CLOCK_START + (cycle + 0.5) * T
 
 
-def dac_waves(swapped_dac2=False):
-    """Held-node charges and plate voltages for bits 1, 1, 0, 0 with known packets."""
+def dac_waves(swapped_dac2=False, p_scale=1.0):
+    """Held-node charges and plate voltages for bits 1, 1, 0, 0 with known packets, the p side's scaled by p_scale."""
     time = np.arange(0.0, mp.DAC_STOP, 5e-12)
     bits = {0: 1, 1: 1, 2: 0, 3: 0}
     wave = {"clk": clock(time), "window": np.zeros_like(time), "bit": np.zeros_like(time)}
@@ -51,7 +51,8 @@ def dac_waves(swapped_dac2=False):
             p_dumped = bool(bit) != (swapped_dac2 and dac == 2)
             side = "p" if p_dumped else "n"
             dumped = node_p if p_dumped else node_n
-            wave["q" + dumped] += CD[dac] * (VL[dac] + HELD[dac]) * ramp * 1e12
+            scale = p_scale if dumped.endswith("p") else 1.0
+            wave["q" + dumped] += scale * CD[dac] * (VL[dac] + HELD[dac]) * ramp * 1e12
             for node in (node_p, node_n):
                 wave["q" + node] += CP[dac] * HELD[dac] * join * 1e12
             inside = (time >= start) & ~reset
@@ -67,6 +68,16 @@ def test_dac_fit_recovers_the_packets():
         assert found[f"dac{dac}_vl"] == pytest.approx(VL[dac], abs=1e-3)
         assert found[f"dac{dac}_sign"] == 1.0
     assert checks["packet1_fc"] == pytest.approx(1e15 * (CD[1] * (VL[1] + mp.VA) + CP[1] * mp.VA), rel=1e-3)
+
+
+def test_dac_fit_gives_each_sides_packet_mismatch_in_both_orders():
+    found, _ = mp.dac_fit(*dac_waves(), VDD)
+    assert found["dac1_mismatch"] == pytest.approx(0.0, abs=1e-6)
+    found, _ = mp.dac_fit(*dac_waves(p_scale=1.01), VDD)
+    assert found["dac1_mismatch"] == pytest.approx(0.01 / 1.005, rel=1e-3)
+    assert found["dac2_mismatch"] == pytest.approx(0.01 / 1.005, rel=1e-3)
+    found, _ = mp.dac_fit(*dac_waves(p_scale=0.99), VDD)
+    assert found["dac1_mismatch"] == pytest.approx(-0.01 / 0.995, rel=1e-3)
 
 
 def test_dac_fit_sees_swapped_dac2_enables():
@@ -135,6 +146,16 @@ loop_minus_0 = -9.8e-6
 loop_plus_1 = {plus}
 loop_minus_1 = {minus}
 loop_noise_uv = 77.3
+rin_first_p = 2.51e4
+rin_second_p = 2.49e4
+c1_p = 4.02e-11
+r2_n = 2.5e4
+c2_n = 2.11e-11
+rin_first_n = 2.49e4
+rin_second_n = 2.51e4
+c1_n = 3.98e-11
+r2_p = 2.5e4
+c2_p = 2.09e-11
 """
 
 
@@ -148,6 +169,11 @@ def test_loop_parameters_known_answer_and_residual_in_both_orders(tmp_path, monk
     assert found["cal_residual"] == pytest.approx(7.9e-9 / 19.6e-6)
     assert checks["cal_residual_mv"] == pytest.approx(0.5e3 * 7.9e-9 / 19.6e-6)
     assert checks["short_offset_mv"] == pytest.approx(-0.95e-9 / 19.6e-6 * 1e3)
+    assert found["rin_first_mismatch"] == pytest.approx(0.008)
+    assert found["rin_second_mismatch"] == pytest.approx(-0.008)
+    assert found["c1_mismatch"] == pytest.approx(0.01)
+    assert found["r2_mismatch"] == pytest.approx(0.0)
+    assert found["c2_mismatch"] == pytest.approx(-0.02 / 2.10)
     monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=4.9e-9, minus=-3.0e-9)))
     found, checks = mp.loop_parameters(environment(tmp_path))
     assert found["cal_residual"] == pytest.approx(7.9e-9 / 19.6e-6)
@@ -170,6 +196,12 @@ def test_loop_parameters_refuse_a_missing_or_impossible_value(tmp_path, monkeypa
     with pytest.raises(ngspice.SimulationError):
         mp.loop_parameters(environment(tmp_path))
     monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("c_a = 4.0e-11", "c_a = -4.0e-11")))
+    with pytest.raises(mp.ParameterError):
+        mp.loop_parameters(environment(tmp_path))
+    monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("c2_n = 2.11e-11\n", "")))
+    with pytest.raises(ngspice.SimulationError):
+        mp.loop_parameters(environment(tmp_path))
+    monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("r2_p = 2.5e4", "r2_p = -2.5e4")))
     with pytest.raises(mp.ParameterError):
         mp.loop_parameters(environment(tmp_path))
 
