@@ -2,9 +2,14 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from analysis import replay as replay_record  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "mauve_delta_model.sv"
@@ -156,6 +161,53 @@ def run(parameters, folder, trim=64, vdc=0.0, tone=None, cycles=256, settle=128,
     return read_bits(record, cycles)
 
 
+def tone_arguments(tone):
+    if tone is None:
+        return []
+    amplitude, frequency, start = tone
+    return [f"+amplitude={float(amplitude)!r}", f"+frequency={float(frequency)!r}", f"+start={float(start)!r}"]
+
+
+def trace(parameters, folder, trim=64, tone=None, cycles=256, name="trace"):
+    """The model closed loop and noiseless from t = 0, with its state at each strobe and each cycle's bit."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = parameter_file(parameters, folder)
+    image = compile_top(folder, MODEL_TOP, [MODEL], "model_top")
+    record = folder / f"{name}.record"
+    record.unlink(missing_ok=True)
+    simulate(image, [f"+parameters={path}", f"+trim={int(trim)}", f"+cycles={int(cycles)}", "+settle=0",
+                     f"+trace={record.name}", f"+out={name}.txt", *tone_arguments(tone)], folder, name)
+    return replay_record.read_record(record, cycles)
+
+
+def replay(parameters, folder, states, bits, tone=None, name="replay"):
+    """The model's loop filter and DAC, open loop and noiseless, driven by bits from states at the first strobe.
+
+    The model's own states at each strobe come back for the same cycles. tone is timed from the first
+    replayed cycle's start."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = parameter_file(parameters, folder)
+    states = np.asarray(states, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if states.ndim != 2 or states.shape[1] != 4 or states.shape[0] != bits.size or bits.size < 2:
+        raise ModelError("a replay needs four node voltages and a bit for each of two cycles or more")
+    decisions = folder / f"{name}.bits"
+    decisions.write_text("".join(f"{bit}\n" for bit in bits))
+    image = compile_top(folder, MODEL_TOP, [MODEL], "model_top")
+    record = folder / f"{name}.record"
+    record.unlink(missing_ok=True)
+    first = dict(zip(("ap", "an", "bp", "bn"), states[0]))
+    simulate(image, [f"+parameters={path}", f"+cycles={bits.size}", "+settle=0", f"+replay={decisions.name}",
+                     *[f"+state_{node}={float(value)!r}" for node, value in first.items()],
+                     f"+trace={record.name}", f"+out={name}.txt", *tone_arguments(tone)], folder, name)
+    replayed, replayed_bits = replay_record.read_record(record, bits.size)
+    if not np.array_equal(replayed_bits, bits):
+        raise ModelError("the model did not dump the replayed bits")
+    return replayed
+
+
 def read_calibration(path):
     path = Path(path)
     if not path.is_file():
@@ -200,9 +252,3 @@ def error_pct(model_outputs, transistor_outputs):
     if not all(math.isfinite(value) for value in values):
         raise ModelError("a normalised output is not a number")
     return 100.0 * max(values)
-
-
-def gap_db(model_db, transistor_db):
-    if not (math.isfinite(model_db) and math.isfinite(transistor_db)):
-        raise ModelError("an SNDR is not a number")
-    return abs(model_db - transistor_db)

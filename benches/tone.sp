@@ -38,10 +38,12 @@ cdout dout 0 5f
 .ic v(xdut.ap)=0.25 v(xdut.an)=0.25 v(xdut.bp)=0.247 v(xdut.bn)=0.247
 
 .control
-save v(dout) v(xdut.strobe) v(xdut.xlatch.outp) v(xdut.xlatch.outn)
+save v(dout) v(bit) v(xdut.strobe) v(xdut.xlatch.outp) v(xdut.xlatch.outn) v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn)
 tran 0.9765625n 34.1u 1.984375u
 let split = abs(v(xdut.xlatch.outp) - v(xdut.xlatch.outn))
 wrdata decision.txt v(xdut.strobe) split
+* integrator nodes and bit for the model's replay, at the simulator's own time points
+wrdata states.txt v(xdut.strobe) v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(bit)
 linearize v(dout)
 wrdata dout.txt v(dout)
 .endc

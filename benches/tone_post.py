@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from analysis import bitstream, ngspice, spectrum  # noqa: E402
+from analysis import bitstream, ngspice, replay, spectrum  # noqa: E402
 import model  # noqa: E402
 import model_parameters  # noqa: E402
 
@@ -19,6 +19,9 @@ BAND_HZ = 500e3
 DEADLINE = PERIOD / 2
 AMPLITUDE = 0.25
 CODE = 64
+SAMPLE_HZ = 1 / PERIOD
+# the replay starts at the strobe whose decision is the first counted bit
+REPLAY_FIRST = SETTLE
 
 
 def deck_header(env):
@@ -36,11 +39,32 @@ def deck_header(env):
     return env
 
 
-def model_record(env):
-    """The model, noiseless, on the deck's stimulus and record, with its parameters measured here."""
+def model_parameters_here(env):
+    """Noiseless model parameters measured at the deck's corner."""
     path, _, _, _ = model_parameters.write(env, parts=("loop", "dac", "quantizer"), fixed={"comparator_noise": 0.0})
+    return path
+
+
+def model_record(path, env):
+    """The model, noiseless and closed loop, on the deck's stimulus and record."""
     tone = (AMPLITUDE, TONE_CYCLES / (RECORD * PERIOD), SETTLE * PERIOD)
     return model.run(path, env["dir"] / "model", trim=CODE, tone=tone, cycles=RECORD, settle=SETTLE + 1, name="tone")
+
+
+def transistor_record(folder, vdd, cycles, first=REPLAY_FIRST):
+    """A, B and the bit at each strobe of the transistor run, from the deck's states.txt."""
+    times, (strobe, ap, an, bp, bn, bit) = bitstream.read_columns(Path(folder) / "states.txt", 6)
+    return replay.strobe_record(times, strobe, {"ap": ap, "an": an, "bp": bp, "bn": bn}, bit, first, cycles, PERIOD, vdd)
+
+
+def replay_uv(path, env, states, bits, first=REPLAY_FIRST, settle=SETTLE):
+    """In-band rms of the model's differential B less the transistors' over the replayed cycles, in uV.
+
+    The tone starts at the deck's settle cycle, and the model's time starts at the first replayed cycle."""
+    tone = (AMPLITUDE, TONE_CYCLES / (RECORD * PERIOD), (settle - first) * PERIOD)
+    modelled = model.replay(path, env["dir"] / "replay", states, bits, tone=tone)
+    replay.write_record(Path(env["dir"]) / "model_replay.record", modelled, bits)
+    return replay.replay_difference(states, modelled, SAMPLE_HZ, BAND_HZ) * 1e6
 
 
 def main():
@@ -62,11 +86,20 @@ def main():
     print(f"late_decisions = {late}")
     np.savetxt(folder / "bits.txt", bits, fmt="%d")
 
-    modelled = model_record(deck_header(ngspice.signoff_environment()))
+    env = deck_header(ngspice.signoff_environment())
+    path = model_parameters_here(env)
+    states, dumped = transistor_record(folder, vdd, RECORD)
+    # dout retimes the bit that each cycle dumps on the next rising edge
+    if not np.array_equal(dumped, bits):
+        raise ngspice.SimulationError("the bits read at the strobes do not match dout one cycle later")
+    replay.write_record(folder / "transistor.record", states, dumped)
+    print(f"model_replay_uv = {replay_uv(path, env, states, dumped):.3f}")
+
+    # both noiseless figures for the record, which no row holds
+    modelled = model_record(path, env)
     np.savetxt(folder / "model_bits.txt", modelled, fmt="%d")
     model_sndr = spectrum.sndr_db(spectrum.bitstream_levels(modelled), TONE_CYCLES, band_bins)
     print(f"model_sndr_db = {model_sndr:.3f}")
-    print(f"model_gap_db = {model.gap_db(model_sndr, sndr):.3f}")
 
 
 if __name__ == "__main__":

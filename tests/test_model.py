@@ -214,13 +214,6 @@ def test_model_error_picks_the_worst_level_in_both_orders():
         model.error_pct({0.0: 0.0}, transistor)
 
 
-def test_model_gap_is_positive_in_both_orders():
-    assert model.gap_db(66.4, 63.2) == pytest.approx(3.2)
-    assert model.gap_db(63.2, 66.4) == pytest.approx(3.2)
-    with pytest.raises(model.ModelError):
-        model.gap_db(float("nan"), 63.2)
-
-
 # calibration with the logic
 
 def test_calibration_trims_out_a_quantizer_offset(tmp_path):

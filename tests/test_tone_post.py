@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -44,3 +45,23 @@ def test_a_deck_without_its_cells_include_fails(tmp_path):
         tone_post.deck_header(environment(tmp_path))
     with pytest.raises(OSError):
         tone_post.deck_header(environment(tmp_path / "missing"))
+
+
+def test_transistor_record_reads_the_deck_states(tmp_path):
+    period, vdd = tone_post.PERIOD, 1.35
+    times = np.arange(0.0, 8 * period, 0.05e-9)
+    phase = np.mod(times, period)
+    strobe = np.clip((phase - 1.55e-9) / 0.1e-9, 0.0, 1.0) * vdd * (phase < 7e-9)
+    cycle = np.floor((times - 0.05e-9 - period / 2) / period)
+    bit = np.where(np.mod(cycle, 3) == 0, vdd, 0.0)
+    nodes = [0.25 + 0 * times, 0.26 + 0 * times, 0.247 + 1e3 * times, 0.246 - 1e3 * times]
+    columns = [strobe, *nodes, bit]
+    np.savetxt(tmp_path / "states.txt", np.column_stack([value for column in columns for value in (times, column)]))
+    states, bits = tone_post.transistor_record(tmp_path, vdd, 5, first=2)
+    instants = (2 + np.arange(5)) * period + 1.6e-9
+    assert states[:, 1] == pytest.approx(0.26)
+    assert states[:, 2] - states[:, 3] == pytest.approx(0.001 + 2e3 * instants, abs=1e-9)
+    assert list(bits) == [0, 1, 0, 0, 1]
+    (tmp_path / "states.txt").write_text("0 1 2\n")
+    with pytest.raises(ValueError):
+        tone_post.transistor_record(tmp_path, vdd, 5, first=2)
