@@ -84,6 +84,16 @@ def retune(parameters, tau1=1.0, tau2=1.0, ratio=1.0):
     return changed
 
 
+def retune_capacitance(parameters, tau1):
+    """Rin·C1 scaled by tau1 through C1 and C2 together, with R2 following inversely, so the loop's
+    coefficients match retune's while Rin and both packets stay."""
+    changed = dict(parameters)
+    changed["c1"] = parameters["c1"] * tau1
+    changed["c2"] = parameters["c2"] * tau1
+    changed["r2"] = parameters["r2"] / tau1
+    return changed
+
+
 def variants(sets):
     typical = sets["tt"]
     restored = {corner: restore_ratio(values, typical) for corner, values in sets.items()}
@@ -241,7 +251,8 @@ def main():
     options = argparse.ArgumentParser(description="SNDR scans of the model on the sign-off parameter sets")
     options.add_argument("--sets", default=PARAMETER_SETS, help="parameter file of each corner, with {corner}")
     options.add_argument("--out", default="build/scan")
-    options.add_argument("--part", choices=("variants", "optimise", "all"), default="all")
+    options.add_argument("--part", choices=("variants", "optimise", "capacitance", "all"), default="all")
+    options.add_argument("--tau1", type=float, default=0.5, help="tau1 factor that the capacitance part applies")
     options.add_argument("--workers", type=int, default=WORKERS, help="model runs at a time")
     arguments = options.parse_args()
 
@@ -295,6 +306,15 @@ def main():
             write_loop(lines, sets_here)
         lines += [f"Recommended on (c): tau1 x{best['tau1']}, tau2 x{best['tau2']}, ratio x{best['ratio']}, "
                   f"worst corner mean {best_score:.2f} dB at {SEARCH_UV} uV over seeds {SEEDS}", ""]
+
+    if arguments.part == "capacitance":
+        # the same loop as a tau1 retune through Rin, built with smaller capacitors instead
+        for name, build in (("through Rin", lambda values: retune(values, tau1=arguments.tau1)),
+                            ("through C1 and C2", lambda values: retune_capacitance(values, arguments.tau1))):
+            sets_here = {corner: build(built["c"][corner]) for corner in CORNERS}
+            quiet, noisy = runner.table(sets_here, OPTIMISE_UV, SEEDS)
+            write_table(lines, f"(c) with tau1 x{arguments.tau1} {name}", quiet, noisy, OPTIMISE_UV)
+            write_loop(lines, sets_here)
 
     report = Path(arguments.out) / f"scan_{arguments.part}.md"
     report.write_text("\n".join(lines) + "\n")

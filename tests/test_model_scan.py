@@ -70,3 +70,12 @@ def test_worst_mean_picks_the_lowest_corner_in_any_order():
 def test_a_missing_parameter_set_fails(tmp_path):
     with pytest.raises(model.ModelError, match="sndr bench"):
         model_scan.read_set(tmp_path / "tt" / "model.parameters", tmp_path)
+
+
+def test_capacitance_retune_gives_the_same_time_constants_with_rin_kept():
+    base = corner()
+    through_c = model_scan.retune_capacitance(base, 0.5)
+    assert through_c["rin"] == base["rin"] and through_c["dac1_cd"] == base["dac1_cd"]
+    assert base["rin"] * through_c["c1"] == pytest.approx(0.5 * base["rin"] * base["c1"])
+    assert model_scan.loop_figures(through_c)["tau2_us"] == pytest.approx(model_scan.loop_figures(base)["tau2_us"])
+    assert through_c["c2"] / through_c["c1"] == pytest.approx(base["c2"] / base["c1"])
