@@ -251,7 +251,7 @@ def main():
     options = argparse.ArgumentParser(description="SNDR scans of the model on the sign-off parameter sets")
     options.add_argument("--sets", default=PARAMETER_SETS, help="parameter file of each corner, with {corner}")
     options.add_argument("--out", default="build/scan")
-    options.add_argument("--part", choices=("variants", "optimise", "capacitance", "all"), default="all")
+    options.add_argument("--part", choices=("variants", "optimise", "capacitance", "design", "all"), default="all")
     options.add_argument("--tau1", type=float, default=0.5, help="tau1 factor that the capacitance part applies")
     options.add_argument("--workers", type=int, default=WORKERS, help="model runs at a time")
     arguments = options.parse_args()
@@ -315,6 +315,18 @@ def main():
             quiet, noisy = runner.table(sets_here, OPTIMISE_UV, SEEDS)
             write_table(lines, f"(c) with tau1 x{arguments.tau1} {name}", quiet, noisy, OPTIMISE_UV)
             write_loop(lines, sets_here)
+
+    if arguments.part == "design":
+        # the sets as measured, over the noise levels and at each corner's own comparator noise
+        quiet, noisy = runner.table(sets, NOISE_UV, SEEDS)
+        write_table(lines, "the design as measured", quiet, noisy, NOISE_UV)
+        own = {corner: runner.many([(sets[corner], round(sets[corner]["comparator_noise"] * 1e6, 2), seed)
+                                    for seed in SEEDS]) for corner in CORNERS}
+        lines += ["| corner | comparator noise at B (uV) | SNDR, mean and range of five seeds (dB) |", "|---|---|---|"]
+        for corner in CORNERS:
+            lines.append(f"| {corner} | {sets[corner]['comparator_noise'] * 1e6:.2f} | {spread(own[corner])} |")
+        lines.append("")
+        write_loop(lines, sets)
 
     report = Path(arguments.out) / f"scan_{arguments.part}.md"
     report.write_text("\n".join(lines) + "\n")

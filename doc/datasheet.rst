@@ -245,28 +245,28 @@ Results
      - tone, extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, with noise (dB)
      - at least 60
-     - 57.88, not met
-     - 56.85, not met
-     - 56.83, not met
+     - 57.75, not met
+     - 57.17, not met
+     - 56.90, not met
      - sndr, model
    * - Stretch SNDR, the same run (dB)
      - at least 66 (stretch)
-     - 57.88, not met
-     - 56.85, not met
-     - 56.83, not met
+     - 57.75, not met
+     - 57.17, not met
+     - 56.90, not met
      - sndr, model
    * - SNDR of the model without noise, the same tone and record (dB, project row sqnr)
      - at least 60
-     - 65.12
-     - 62.20
-     - 62.22
+     - 65.21
+     - 62.04
+     - 62.19
      - sndr, model
-   * - Model against the transistor tone, noiseless, same stimulus and record (dB, project row model_gap)
-     - at most 1
-     - 7.19 (70.39 against 63.20), not met
+   * - Model's loop filter and DAC replaying the transistor tone's bits, in-band rms difference at B (uV, project row model_replay)
+     - at most 10
+     - 136.7 on a 384-cycle copy of the tone deck, not met
      - not run
      - not run
-     - tone, model and extracted core
+     - tone post outside signoff, model and extracted core
    * - Offset after calibration, every mismatch sample (mV)
      - within ±2.5
      - −0.49 to +0.49
@@ -296,7 +296,7 @@ The DC transfer starts from an .ic at the settled common mode and counts 256 cyc
 
 The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current is the sum of two transients at tt (supply_current, signoff sim on this tree). The modulator converts a 0.1 V input for 3 us and draws 510.8 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone for four clock periods in its calibrated state, with its clock gated and dout toggling every period, and draws 1.48 uA. It is not simulated inside the modulator's transient, because its 6,450 transistors would make that run many times longer.
 
-The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.2 to 65.1 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB, and they are recorded in the design notes. The model's noiseless tone on the transistors' stimulus and record gave 70.39 dB in the sign-off run against the transistors' 63.20 dB, and 63.75 dB on the same record in a run outside signoff whose parameters differed by at most 1%. A noiseless 2048-cycle record scatters by several dB with such changes, so the single-record comparison does not decide the model's accuracy, and the row stands open in signoff/pending. The DC transfer agrees within 0.78% FS at every corner.
+The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.0 to 65.2 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB. A redesign with packets that track over the corners, a faster first integrator and a quieter quantizer reached 62.1 to 62.6 dB on the model, but its transistors miss the DC rows at ss, so it is not in this release. The design notes record both. The model's loop filter and DAC, replaying the transistor tone's bits from its A and B, differ from the transistors by 136.7 uV in band at B on a 384-cycle copy of the tone deck, against 10 uV, and the project row stands open in signoff/pending. The model's own noiseless tone on the same stimulus is printed beside the transistors' and gates nothing. The DC transfer agrees within 0.78% FS at every corner.
 
 Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending. No retune of the loop filter and DAC that the model tried meets the sndr row, so the loop is as first designed.
 

@@ -144,7 +144,7 @@ Three designs were run against the 45 uV row, and the row is not met (signoff/pe
 2. The same with every StrongARM device four times wider: 60.5 uV at tt (by hand, schematic, not adopted).
 3. The same with both the wider StrongARM and a stage-1 time constant of 4.6 ns, shorter than the window: 45.2 uV at tt and 53.2 uV at ff (by hand, schematic, not adopted). Stage 1 rose only from 29 to 32 uV, because the later stages dominate once the stage-1 share is small.
 
-The StrongARM's own noise, about 0.6 to 0.9 mV at its input, dominates. Stage 2 is held near a gain of 4 by its 0.25 V output level, so with a stage-1 time constant at or above the window the total gain at the strobe stays near 8 to 9, and stage 1 and stage 2 alone already come to about 49 uV. Closing the row needs a lower-noise latch together with a stage-1 time constant below the window, or a third gain stage.
+The StrongARM's own noise, about 0.6 to 0.9 mV at its input, dominates. Stage 2 is held near a gain of 4 by its 0.25 V output level, so with a stage-1 time constant at or above the window the total gain at the strobe stays near 8 to 9, and stage 1 and stage 2 alone already come to about 49 uV. Closing the row needs a lower-noise latch together with a stage-1 time constant below the window, or a third gain stage. A fourth design of that kind met the row on its extracted core but is not yet in the netlists (Redesign for the 60 dB row).
 
 Latch integration at ss, 0 C
 ----------------------------
@@ -314,7 +314,7 @@ None reaches 60 dB at every corner, and each lowers ss, the worst corner. With t
 Model against the transistor tone
 ---------------------------------
 
-The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. In the clean-clone sign-off run the same post gave 70.39 dB on the same transistor record, a gap of 7.19 dB, with parameters that differed from the run outside signoff by at most 1% (Rin, C2, the packets and the latch time constant). The project row model_gap (1 dB) therefore stands open in signoff/pending. Moving the model testbench's clock generator into a module of its own, with the same timescale and edges, moved the same record from 63.75 to 61.95 dB (tone post outside signoff), so even the order of events at one instant decides it. That change was not kept. A comparison that averages the model over many start states and the transistors over several records would decide the model's accuracy, and the transistor side costs an hour a record. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
+The tone post runs the model without noise on the tone deck's stimulus and record and gives 63.75 dB against the transistors' 63.20 dB, a gap of 0.55 dB (tone post on the record of the last sign-off run, model at tt). The gap is record scatter that a 2048-cycle record cannot resolve. An earlier packet measurement with a 10 ps step gave the model 66.37 dB on the same stimulus, and the final one moves the DAC1 idle charge by 0.08 fC and the record to 63.75 dB. Starting A at 40 values 37 uV apart gives 61.9 to 63.75 dB, with a mean of 63.2 dB. About 30 uV of white noise at B, near what reltol allows on the 0.247 V node, gives a mean of 63.3 dB. The model's 65536-sample noiseless SQNR at tt is 65.1 to 65.8 dB, as the architecture's time-stepped estimate gave. In the clean-clone sign-off run the same post gave 70.39 dB on the same transistor record, a gap of 7.19 dB, with parameters that differed from the run outside signoff by at most 1% (Rin, C2, the packets and the latch time constant). The project row model_gap (1 dB) stood open in signoff/pending, and it was replaced by model_replay (Replay of the transistor tone). Moving the model testbench's clock generator into a module of its own, with the same timescale and edges, moved the same record from 63.75 to 61.95 dB (tone post outside signoff), so even the order of events at one instant decides it. That change was not kept. A comparison that averages the model over many start states and the transistors over several records would decide the model's accuracy, and the transistor side costs an hour a record. Neither the transistor tone nor the model's tone figure is used in a budget. The budget uses the model's 65536-sample figures.
 
 Model run time
 --------------
@@ -324,12 +324,12 @@ The first model took 98 s in Icarus for 65536 cycles with a sine and noise, beca
 Packet measurement
 ------------------
 
-The operating point charges the first DAC packet fully (245 fC against 149 fC at tt), so the parameter bench measures the second positive cycle and the negative one after it. A 5 ps transient of the quantizer failed with "timestep too small" at the second falling clock edge, so the timing runs stop at 1.45 periods and take the deadline from the first cycle. In the combined loop-filter deck, ``setplot noise2`` named the wrong plot, because plot numbers follow the analyses before it, and the integrated noise is read from the current plot. At ss the undumped DAC1 side gives about 4.5 fC back into A every period, so the fitted charge of the undumped side is −17.9 fF times V_A (+0.46 fF at tt, +7.3 fF at ff). The model takes it as measured. Its cause was not traced.
+The operating point charges the first DAC packet fully (245 fC against 149 fC at tt), so the parameter bench measures the second positive cycle and the negative one after it. A 5 ps transient of the quantizer failed with "timestep too small" at the second falling clock edge, so the timing runs stop at 1.45 periods and take the deadline from the first cycle. In the combined loop-filter deck, ``setplot noise2`` named the wrong plot, because plot numbers follow the analyses before it, and the integrated noise is read from the current plot. At ss the undumped DAC1 side gives about 4.5 fC back into A every period, so the fitted charge of the undumped side is −17.9 fF times V_A (+0.46 fF at tt, +7.3 fF at ff). The model takes it as measured. Its cause was later traced to the reference switch (Redesign for the 60 dB row).
 
 Short offset from the loop filter's mismatch
 --------------------------------------------
 
-The model's calibration short first passed 0.0039 of the input, ten times what the cal_short row measures, and a ±0.5 V input moved the calibrated code by 12 steps. The mismatch sample also draws the loop filter. With the short closed, the two second halves of Rin differ by about 0.7% in tt sample 1, so they drive 35 nA into the loop whatever the input, at both signs alike. The residual is now taken from the difference of the two signs, which matches cal_short, and the rest is printed as calibration.short_offset_mv (1.78 mV in tt sample 1, run outside signoff with that sample's header). The model's two sides are matched, so cal_offset does not contain this offset, nor the open filter's own Rin mismatch. No row measures the offset left at the input with the loop filter's mismatch on transistors, and the finding is listed in signoff/pending.
+The model's calibration short first passed 0.0039 of the input, ten times what the cal_short row measures, and a ±0.5 V input moved the calibrated code by 12 steps. The mismatch sample also draws the loop filter. With the short closed, the two second halves of Rin differ by about 0.7% in tt sample 1, so they drive 35 nA into the loop whatever the input, at both signs alike. The residual is now taken from the difference of the two signs, which matches cal_short, and the rest is printed as calibration.short_offset_mv (1.78 mV in tt sample 1, run outside signoff with that sample's header). The model now draws each side's values from the sample, so cal_offset contains this offset (Loop filter mismatch in the model).
 
 Calibration logic timing at the slow corner
 -------------------------------------------
@@ -431,3 +431,239 @@ Crossings
      - 0.836
 
 Two blocks missed a row at a crossing. The stage-1 pair of the preamplifier came out 1.7 mV out of saturation at ff, 1.44 V, 70 C with high resistors, because the load voltage follows the ratio of the 1.41 um loads to the 0.35 um bias resistor, which the resistor corner moves. The stage-1 loads were shortened from l = 10 to 9.5 um (2.6 to 2.5 kOhm), which leaves 18.9 mV there and does not move the trim step, since the step is 2·Iu/gm1. The DC gain is 1.273 at slow transistors with low resistors and capacitors, because the charge window follows transistor speed while Rin and Cd1 follow the passives, and the DAC1 packet there reaches only 0.99821 of its settled charge by the end of the window, against 0.99975 in the first crossings run with the schematic latch. Both stand in signoff/pending with their figures, for the loop and DAC retune that the model will make.
+
+Loop filter mismatch in the model
+---------------------------------
+
+The model takes the relative mismatch of each side's first and second Rin halves, C1, R2, C2 and the DAC1 and DAC2 packets, measured on the calibration sample's own netlist, since res_high_po and cap_mim_m3_1 carry mismatch in the kit's sample. With the short closed, the model ties the two midpoints through a conductance worked out from the measured residual. The plan expected 0.125 V times the difference of the two halves' mismatch to stay after calibration. With the short closed the midpoints sit near 0.37 V, so the second halves carry about 0.12 V, the same share as in operation, and their mismatch cancels. Only the first halves' mismatch stays, about 0.1225 V times its relative value. The model tests hold a 2% first-half mismatch to −2.45 ± 0.4 mV after calibration and trim a 2% second-half mismatch to under 0.4 mV. With the 1 um halves of the netlists that is about 0.71 mV sigma, and halves 2.85 um wide should bring it to about 0.35 mV by their area (an estimate, not a run). One model calibration run went from 2.54 to 3.38 s.
+
+Packet shared with C1 at the dump
+---------------------------------
+
+The model dumped each packet from A's value before the dump into C1 alone. The dumped plate stays on A while its left plate falls, so the packet shares with C1 plus Cd, and the model's DAC1 charge was about 0.5% too large. The replay below showed it as A's common mode 0.64 mV low. The model now divides by C1 plus Cd, and A's common mode matches the transistors' to 2 uV (0.248998 against 0.248996 V).
+
+Replay of the transistor tone
+-----------------------------
+
+model_gap compared one noiseless 2048-cycle closed-loop record of the model with one of the transistors. A noiseless 1-bit loop is chaotic and the record leaves about 12 noise bins in band, so each figure was one draw from a spread of several dB. Remeasured parameter sets that differed by about 1e-5 moved the model's 65536-sample sqnr at ff from 63.08 to 62.19 dB. The row compared two random draws, not two models, and could not decide.
+
+The tone deck now writes A, B and the bit at each strobe, and the tone post replays the transistors' bits and input through the model's loop filter and DAC, open loop, from the transistors' A and B at the first counted strobe. A stable passive filter driven by the same bits converges, so the difference of B measures the filter and DAC alone. The project row model_replay holds its in-band rms to 10 uV, and the post prints both noiseless SNDR figures, which gate nothing. The replay's first start state read as 0 V, because numpy 2 formats its floats in a form that Icarus read as zero, and the first figure was 13,880 uV. The plusargs are now plain floats, and the test that replays the model's own record catches this.
+
+On the netlists of this release the replay gives 136.7 uV on a 384-cycle copy of the tone deck and 103.0 uV on a 1024-cycle copy (tone post on copies of the deck run outside signoff, model at tt), against the 10 uV row, which stays open in signoff/pending. A DAC2 packet 5.1% above the measured one brings the 1024-cycle figure to 21.9 uV, a fitted DAC1 alone only to 48.9 uV, and two-parameter fits leave 17.5 to 18.9 uV, so the model's DAC2 packet is the first suspect. Its cause is not traced. The redesigned circuit below gave 65.5 uV on the 384-cycle copy.
+
+Scans of the loop on the model
+------------------------------
+
+The loop was scanned on the model before any circuit changed, with make scan (benches/model_scan.py) on the sndr bench's parameter sets of the first drawn quantizer at tt, ss and ff (signoff sim of sndr at each corner, model). Each figure is the mean of seeds 1 to 5, with the range in brackets, in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator noise at B
+     - (a) as it was, tt
+     - ss
+     - ff
+     - (b) packet ratio held, ss
+     - ff
+     - (c) (b) at half the impedance, tt
+     - ss
+     - ff
+   * - none (sqnr)
+     - 65.22
+     - 61.86
+     - 63.08
+     - 64.05
+     - 65.06
+     - 65.00
+     - 64.54
+     - 64.69
+   * - 35 uV
+     - 61.74 (61.51 to 62.14)
+     - 59.70 (58.93 to 60.49)
+     - 60.49 (60.03 to 60.81)
+     - 60.41 (60.29 to 60.60)
+     - 61.77 (61.48 to 62.13)
+     - 62.38 (61.81 to 63.09)
+     - 61.11 (60.73 to 61.56)
+     - 62.23 (61.70 to 62.75)
+   * - 40 uV
+     - 61.02 (60.71 to 61.33)
+     - 59.53 (59.16 to 60.17)
+     - 59.97 (59.40 to 60.50)
+     - 59.96 (59.67 to 60.30)
+     - 61.44 (61.26 to 61.62)
+     - 61.85 (61.49 to 62.31)
+     - 60.58 (59.99 to 61.07)
+     - 62.19 (61.59 to 62.50)
+   * - 45 uV
+     - 60.66 (60.34 to 60.96)
+     - 59.30 (59.15 to 59.59)
+     - 59.37 (58.89 to 59.75)
+     - 59.64 (59.23 to 60.21)
+     - 61.11 (60.99 to 61.28)
+     - 61.46 (61.07 to 61.79)
+     - 60.22 (59.69 to 60.62)
+     - 61.71 (61.16 to 62.39)
+   * - 50 uV
+     - 60.80 (60.59 to 61.00)
+     - 59.11 (58.70 to 59.67)
+     - 59.70 (59.44 to 59.96)
+     - 59.39 (58.68 to 60.09)
+     - 60.89 (60.36 to 61.24)
+     - 61.13 (60.85 to 61.45)
+     - 59.62 (59.34 to 60.17)
+     - 61.43 (60.97 to 62.25)
+   * - 55 uV
+     - 60.05 (59.47 to 60.31)
+     - 58.82 (58.25 to 59.58)
+     - 59.21 (58.84 to 59.46)
+     - 59.05 (58.67 to 59.72)
+     - 60.54 (60.28 to 60.86)
+     - 60.69 (60.33 to 61.02)
+     - 59.41 (58.61 to 60.05)
+     - 61.02 (60.59 to 61.30)
+
+(b) is the same as (a) at tt. With the packet ratio held and the impedance halved, ss stays near 60.2 dB at 45 uV. A coordinate search on (c) over Rin·C1, R2·C2 and the packet ratio, ranked by the worst corner's mean at 45 uV over two seeds, put Rin·C1 at half its value (62.61 dB at the worst corner against 59.88 dB unchanged, and 62.54 and 62.29 dB at 0.6 and 0.4 of it). R2·C2 at 0.85 and 1.2 of its value and the packet ratio at 0.9 and 1.1 of it each lost 0.4 to 1 dB. Built through Rin with both packets doubled, the retuned loop gave 63.14, 62.63 and 62.61 dB at tt, ss and ff at 45 uV, and built through C1 and C2 with R2 doubled and Rin and the packets as in (c), 62.79, 62.24 and 62.39 dB. The second build keeps C1, R2 and C2 at the first circuit's values, so it costs no MIM beyond the larger DAC, and it is the one that the redesign below builds. A third of the first circuit's impedance with the same retune gave 62.46 dB at ss, no better. Most of the gain comes from the faster first integrator, which raises the input-to-B transfer, so noise at B costs less at the input.
+
+Redesign for the 60 dB row
+--------------------------
+
+The model scans above and a redesign of the loop filter, DAC, clock generator and quantizer that follows them reached the 60 dB row on the model at every corner. On transistors the redesign misses dc_offset and model_agreement at ss, so none of it is in the netlists, benches or layout of this release. The subsections record it as it was built and run, on the schematic loop filter, DAC, clock generator and bias and the extracted redrawn quantizer, with signoff sim at each corner unless a figure says otherwise.
+
+Undumped DAC1 charge
+~~~~~~~~~~~~~~~~~~~~
+
+At ss the undumped DAC1 side gave about 4.5 fC back into A every period, which the parameter fit took up as −17.9 fF times V_A. The cap_dac bench now holds A at 0.20, 0.25 and 0.30 V and splits the undumped side's charge into a fixed part and a part in V_A. On the first circuit it gave −17.6 fC fixed and +52.6 fF·V_A at ss, and −11.6 fC and +47.3 fF·V_A at tt, so the small tt figure was a cancellation. A copy of the cap_dac run at ss showed the cause. p1 fell 8.26 ns after the rising edge of clk, but p1d fell at 8.57 ns and the local p1d_b inverter rose at 9.00 ns, so the PMOS reference switch stayed on 0.74 ns after the right plate had opened. In that gap the left plate, loaded only by the right plate's parasitic, jumped from 0.26 to 0.53 V and lifted the floating right plate from −0.03 to 0.21 V, and after the join the charge on the switch node ran into the plate through Rc1.
+
+The tracking resistor is now tied to vref, and an lvt NMOS charge switch driven by p1d sits at the plate, so the charge stops at the plate. In the clock generator p1d falls first, p1 is a NOR of p1d and its source, and p2 waits for p1. What remains is the plate's junction and wire parasitic, +1.59 fC and +72.5 fF·V_A at tt, +1.89 fC and +80.2 fF·V_A at ss, and +1.39 fC and +65.4 fF·V_A at ff (cap_dac, schematic, final netlists before the C1 retune, which does not enter this bench).
+
+DAC2 tracking DAC1
+~~~~~~~~~~~~~~~~~~
+
+DAC2 used to charge fully to a divider on vref while DAC1 charged through its tracking resistor, so the ratio of the packets was 0.02581 at tt, 0.03598 at ss and 0.01955 at ff. A tracking resistor of DAC2's own cannot be built at this ratio. Rc2 would be Rc1·Cd1/Cd2, about 540 kOhm, and at the smallest width its own poly capacitance, about 19 fF, exceeds the 11 fF unit. DAC2's left plate therefore charges from DAC1's left plate through a tie switch on p1d, so both plates reach the same V_L in the same window and each packet splits alike between V_L and its node. Cd1 is 37 units and Cd2 one unit of a 2.18 um MIM, so the MIM's area and perimeter terms scale alike. DAC2 keeps its own reset, dump, ground and join switches.
+
+The ratio is now 0.025067, 0.024624 and 0.025190 at tt, ss and ff, 0.982 and 1.005 of the tt value (cap_dac, schematic), and 0.967 to 1.005 of it at the six crossings (cap_dac alone at each crossing through the crossings configuration, signoff sim). The project row packet_ratio holds it within 5% of 0.02507. One unit is 2.7% of the ratio.
+
+Strobe moved later by the reordered phases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first reordering of p1d, p1 and p2 added two inverters and heavier loads, and moved p2 and the strobe 0.42, 0.73 and 0.28 ns later at tt, ss and ff. The model's packet run at ss then failed because the latch did not hold bit 0 after the deadline of its second cycle. The two-inverter delay was removed and the NOR and NAND were widened, which leaves a shift of 0.22, 0.38 and 0.15 ns (cap_dac, schematic). With the redesigned quantizer the model's strobe time is 1.87 ns after the rising edge of clk at tt (sndr, parameter run).
+
+Latch drive in the cap_dac bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the latch inputs 20 mV apart the latch alone decided a reversal after the deadline at ss, which had already broken packet1_memory_ppm at ss on the first circuit. The cap_dac bench now drives them 100 mV apart, as the calibration bench does.
+
+Input resistor widened
+~~~~~~~~~~~~~~~~~~~~~~
+
+The input resistor is halved by widening, never by shortening: each half is 2.85 um by 108.5 um, 12.52 kOhm, 25.04 kOhm a side. The calibration short is 400 um of lvt NMOS with its buffer doubled. cal_short gives 0.135 to 0.311 mV over tt, ss and ff at 0, 27 and 70 C, and 0.102 to 0.407 mV at the crossings (cal_short, schematic), against the 0.5 mV row.
+
+Retuned loop
+~~~~~~~~~~~~
+
+The circuit is therefore Rin 25 kOhm a side in two widened halves, C1 40 pF, R2 25 kOhm, C2 20 pF, Cd1 37 units (about 402 fF) and Cd2 one unit (about 10.9 fF), with the tracking resistor halved to 14.5 kOhm and the DAC switches and the p1, p2, p1d and lrst drivers twice as wide. The loop filter and DAC hold about 0.061 mm² of MIM, about what the first circuit held, because the larger DAC is small against C1 and C2. The reference carries 36.5 uA at tt (supply_current, iref_ua).
+
+The retuned circuit gives 62.24, 62.62 and 62.13 dB at tt, ss and ff in the sndr bench's own seed, with a noiseless 64.75, 63.98 and 64.37 dB (sndr, signoff sim at each corner, model with the parameters of the schematic loop filter, DAC, clock generator and bias and the extracted quantizer). Over five seeds at each corner's own comparator noise (36.10, 35.72 and 39.85 uV at B) the model gives 62.85 dB (62.24 to 63.12) at tt, 62.46 dB (62.04 to 62.92) at ss and 62.60 dB (62.13 to 63.22) at ff (benches/model_scan.py --part design on those parameter sets). The worst corner's mean is 2 dB above the 60.5 dB aim, so the trim of C1, C2 and Cd1 that would return R·C to its typical value is not needed. Over the comparator noise range on the same sets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator noise at B
+     - tt
+     - ss
+     - ff
+   * - none (sqnr)
+     - 64.75
+     - 63.98
+     - 64.37
+   * - 35 uV
+     - 63.01 (62.55 to 63.26)
+     - 62.41 (61.98 to 62.90)
+     - 62.93 (62.42 to 63.50)
+   * - 40 uV
+     - 63.03 (62.46 to 63.42)
+     - 62.36 (62.10 to 62.54)
+     - 62.71 (62.12 to 63.23)
+   * - 45 uV
+     - 62.55 (62.19 to 62.77)
+     - 62.05 (61.43 to 62.62)
+     - 62.42 (61.82 to 63.09)
+   * - 50 uV
+     - 62.44 (62.32 to 62.67)
+     - 62.00 (60.93 to 62.45)
+     - 62.40 (62.13 to 62.65)
+   * - 55 uV
+     - 62.25 (62.14 to 62.38)
+     - 61.28 (60.46 to 62.30)
+     - 62.17 (62.01 to 62.61)
+
+With the redesign in the netlists, the project row sqnr would rise from 60 to 63 dB at every corner.
+
+Quieter quantizer
+~~~~~~~~~~~~~~~~~
+
+The comparator row was met by a shorter stage-1 time constant together with a much wider StrongARM. Stage 1's time constant capacitor halves went from 23 to 12 um, which gives 4.8, 5.7 and 3.9 ns at tt, ss and ff on the extracted core, chosen on the extracted total (10 um halves gave 36.7 and 41.1 uV at tt and ff, 14 um 37.3 and 40.6 uV). The StrongARM pair and both cross pairs are twelve times wider, the tail four times, behind a three-stage strobe driver, the stage-1 pair is 960 um against 640 um, and a crossed 6 um MIM pair band-limits the stage-2 outputs. The trim step stayed within 5% of 0.2 mV, so the trim units were not changed. The design attempts, totals in uV at B on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss
+     - ff
+   * - time constant capacitor 14 um, StrongARM 4 times wider
+     - 49.1
+     - not run
+     - 60.0
+   * - 10 um, StrongARM 8 times wider
+     - 44.0
+     - not run
+     - 53.0
+   * - the same with the stage-1 pair twice as wide
+     - 41.1
+     - not run
+     - 49.1
+   * - the same with the stage-2 capacitor
+     - not run
+     - not run
+     - 46.4
+   * - StrongARM 16 times wider in every device
+     - 37.0
+     - 35.3
+     - 42.8
+   * - StrongARM 16 times wider, tail 4 times, strobe chain
+     - 36.2
+     - 35.7
+     - 40.6
+   * - stage-1 pair 1.5 times wider, StrongARM 8, 12 and 16 times
+     - not run
+     - not run
+     - 44.6, 42.7 and 41.8
+
+The sixteen-times StrongARM with its full tail drew 567 uA in the supply bench on the schematic, so the twelve-times StrongARM with a four-times tail was drawn. On the extracted core the total is 36.35, 36.26 and 39.98 uV at tt, ss and ff (comparator_noise, signoff sim), with stage 1 at 30.0, 29.2 and 32.8 uV, stage 2 at 16.9, 18.0 and 18.2 uV, the reset switch at 3.3, 4.6 and 2.4 uV and the latch at 11.2, 10.7 and 13.6 uV, and a gain at the strobe of 11.1, 8.7 and 12.2. The schematic gives 37.4, 36.9 and 41.9 uV. The 35 uV stretch row is missed at every corner. The latch draws 74.0 uA of the supply at tt (supply_current, latch_ua), against 19.7 uA before.
+
+Noise bench memory
+~~~~~~~~~~~~~~~~~~
+
+The two held-input runs of the comparator_noise bench differed in their previous decision, so the latch's memory leaked into the gain curve that weights the noise. Both runs now hold the same sign until inside the reset before the measured release, and the bench refuses a split that falls outside the reset. The first drawn quantizer gives 83.9, 77.5 and 101.7 uV with the new bench, against 83.5, 76.6 and 100.7 uV before, so the improvement above is not the bench's.
+
+Drawn latch for the wider StrongARM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extraction of the redrawn latch decided a 2 mV input the same way at every corner. strobe_b ran along the core in the NMOS channel nearer outn (1.79 fF) than outp (1.08 fF). It now runs on the PMOS track nearest the row, and each reset gate rises beside its own island (1.37 and 1.27 fF). clk, which crosses the core to the new strobe gate, first ran along the NMOS channel next to outp and put 5.2 fF on outp against 1.6 fF on outn. It now has its own PMOS track (1.05 and 1.05 fF). outp and outn first lay on tracks far apart, which coupled the core-wide nets unevenly, and q lay beside outn, which slowed the decision. They now lie on neighbouring tracks with qb beside outn and q beside outp, so the SR output that rises with the winning output helps it. The SR latch, whose q and qb cross a core about twice as wide, was slow at ss and now has two PMOS stacks and 1.68 um pull-downs.
+
+Recovery with the wider StrongARM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted quantizer missed the recovery row at ss, 70 C: 0.5 mV after an opposite 50 mV decision came out wrong. The StrongARM reset at the fall of the strobe, after the preamplifier had been released, and the twelve-times pair kicked the stage-2 outputs with the previous decision. The first strobe stage is now a NAND of strobe and clk, so the StrongARM resets at the deadline, inside the preamplifier's reset. recovery is 4.05 ns at 0 C and 3.15 ns at 70 C, with 125.6 and 139.7 mV of saturation margin (quantizer_recovery at ss, extracted, with the retuned loop filter and DAC).
+
+Crossings of the redesign
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cap_dac and cal_short benches were run alone at the six crossings on the tracking, half-impedance DAC (a crossings configuration made by benches/crossings.py, signoff sim, schematic). The packet ratio stays within 0.967 to 1.005 of its tt value and the cal_short residual within 0.102 to 0.407 mV. The DAC1 packet reaches 0.99761 and 0.99855 of its settled charge by the end of the window at slow transistors with low resistors and capacitors, 1.26 V, at 0 and 70 C, against the project row's 0.999, and at least 0.99957 at the other crossings. That finding stays in signoff/pending. The quantizer benches and dc_transfer were not rerun at the crossings on the redesigned quantizer and loop.
+
+Offset at ss
+~~~~~~~~~~~~
+
+At ss the redesign's dc_transfer gave −0.4688, +0.0469 and +0.5312 at −0.25, 0 and +0.25 V, an offset of 4.69% FS against the 3% row, and the model −0.5234, 0.0000 and +0.5234, a difference of 5.47% FS against the 2.5% row (dc_transfer at ss). tt and ff met every dc row. At zero input the bitstream settled into a 01110 pattern for its first 50 cycles before it fell into 1010. The same zero-input run with the clock's high time 1 ns longer, so that the deadline came 1 ns later, gave 0.0000 and a 1010 pattern (copy of the level run, outside signoff). Each half of the redesign alone shifted the ss transfer the same way: the new quantizer with the first loop filter and DAC gave an offset of 2.34% FS and a model difference of 3.13% FS, and the new loop filter and DAC with the first quantizer a model difference of 3.91% FS. Both move the StrongARM's evaluation later against the deadline at ss, the reordered phases by 0.38 ns and the strobe gate by the NAND with clk. A decision after an opposite one, with a few microvolts at B, takes about the recovery time of 4.05 ns for 0.5 mV plus several latch time constants, and at ss that reaches the deadline, so late decisions are the likely cause. The model does not see them, because its latch timing comes from a decision from rest. The next step is an earlier strobe at ss, by a shorter delay before the strobe or a shorter strobe chain, with the comparator noise rerun at every corner, and a latch timing in the model that starts from an opposite decision.

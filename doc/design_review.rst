@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. A second round followed once the first transistor circuit converted, with cases 11 to 18, worked from the netlists, the first results and the revised plan. The table keeps each failing case with the bench or run that covers it in this project.
+The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. A second round followed once the first transistor circuit converted, with cases 11 to 18, worked from the netlists, the first results and the revised plan. A third round, cases 19 to 27, followed once the model measured SNDR with noise at every corner and missed the 60 dB row. It was worked from the model's noise parts, the sign-off parameter sets of each corner, scans of the model and the netlists. Where a case's fix is not yet in the netlists, the table says so. The table keeps each failing case with the bench or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +96,54 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - A 2048-cycle record leaves about 12 noise bins in band, so one transistor record scatters by about ±1 dB, and no row compared the model with the transistors.
      - sndr judged on an unchecked model
      - The model runs the tone deck's exact stimulus and record, and the difference is a project row. The tone is run once at a tenfold tighter tolerance to separate solver error from circuit effects.
-     - Project row model_gap on the tone post, and make tone-tight, both recorded in the design notes.
+     - make tone-tight, recorded in the design notes. The single-record comparison (project row model_gap) could not decide the model's accuracy and was replaced by model_replay (case 23).
    * - 18
      - CI took 49 minutes against a 30-minute aim, and make crossings called a script that did not exist.
      - CI aim, crossings not run
      - Each run's length and the critical path are printed, the tone's cost per cycle and the DC transfer's cycles are cut, and the crossings script is written and run.
      - .ci/run prints the sign-off run's wall and CPU time and the critical path. make crossings, recorded in the design notes.
+   * - 19
+     - The budget counted comparator noise one to one at the input and expected the loop to shape it. Noise at B reaches the input through the inverse of the input-to-B transfer, so 45 uV at B cost 85 uV at the input at tt and 83.5 uV about 180 uV. R2's noise enters the same way.
+     - sndr at every corner, 2 to 3 dB short
+     - The budget is kept in the model's measured cost of each noise part at each corner, and the design point comes from scans of the model.
+     - sndr prints each noise part alone and its cost in dB at tt, ss and ff. benches/model_scan.py (make scan) holds the scans, recorded in the design notes.
+   * - 20
+     - DAC1's packet follows its tracking RC and charge window while DAC2 charges fully to a divider, so the ratio of the packets, which places the loop's zero, moves from 0.76 (ff) to 1.40 (ss) of its tt value and the noiseless loop loses 3 dB at both corners.
+     - sndr at ss and ff
+     - Designed, not yet in the netlists: DAC2's left plate charges from DAC1's left plate in the same window, with Cd1 and Cd2 as 37 units and one unit of one MIM. It held the ratio within 0.967 to 1.005 of its tt value at the corners and crossings.
+     - Open. The planned test is a project row on the packet ratio printed by cap_dac, and the project row sqnr at 63 dB.
+   * - 21
+     - A 35 uV comparator target lies below the two preamplifier stages alone.
+     - an unreachable row
+     - The comparator row stays at 45 uV at every corner, and the margin comes from the packets and the loop.
+     - comparator_noise at tt, ss and ff. The model scans over 35 to 55 uV in the design notes.
+   * - 22
+     - A StrongARM sixteen times wider adds 70 to 105 uA and breaks the supply row for about 3 uV.
+     - supply_current
+     - Designed, not yet in the netlists: a StrongARM twelve times wider with a tail four times wider drew 74 uA of a 585 uA total at tt.
+     - Open. The supply bench of the redesign prints the latch's share on its own.
+   * - 23
+     - model_gap compared one noiseless 2048-cycle record of each side. A noiseless 1-bit loop is chaotic, and the transistor figure moved by 2.2 dB with the solver tolerance alone and the model's by up to 7 dB with changes far below what its parameters resolve, so the row passed or failed by chance.
+     - the model that judges sndr is unchecked
+     - Open-loop replay. The tone deck records A, B and the bit at each strobe, and the model's loop filter and DAC replay the transistors' bits and input from their A and B at the first counted strobe. Both noiseless SNDR figures are printed and gate nothing.
+     - Project row model_replay on the tone deck, at most 10 uV in band. It is not met and stays in signoff/pending.
+   * - 24
+     - With the short closed the search trims in one share of the input resistors' mismatch while the open loop sees another, and the model's two sides were matched, so cal_offset could not see the difference.
+     - cal_offset on silicon
+     - The model takes each side's Rin halves, C1, R2, C2 and packets, measured on the calibration sample's own netlist. With the short closed the second halves carry the same share as in operation, so only the first halves' mismatch stays, about 0.12 V times its relative value. Widening Rin is part of the redesign that is not yet in the netlists.
+     - cal_offset and cal_clocks over 30 samples at tt, ss and ff. The model tests hold a 2% first-half mismatch to about 2.45 mV and trim a 2% second-half mismatch to under 0.4 mV.
+   * - 25
+     - Case 14 held the stage-1 time constant at or above the window, which minimises stage 1 alone while stage 2 and the StrongARM set the total. Corrects case 14.
+     - a redesign aimed at the wrong term
+     - Designed, not yet in the netlists: a stage-1 time constant of 4.8, 5.7 and 3.9 ns at tt, ss and ff, chosen for the lowest extracted total, gave 36.4, 36.3 and 40.0 uV.
+     - Open, with comparator_noise at tt, ss and ff.
+   * - 26
+     - At ss the undumped DAC1 side gave about 4.5 fC back to A every period, fitted by the model as -17.9 fF times V_A. It was a fixed charge. The reference switch opened about 0.7 ns after p1, so the left plate kept charging into a floating right plate.
+     - sndr at ss judged on a wrong term
+     - Traced. The fix, a charge switch at the plate that opens first with p1 waiting for p1d and p2 for p1, is part of the redesign that is not yet in the netlists.
+     - Open. The redesign's cap_dac bench prints the undumped side's charge with A held at 0.20, 0.25 and 0.30 V, split into a fixed charge and a term in V_A.
+   * - 27
+     - Only R times C moves ss and ff together, and a trim of C1, C2 and Cd1 would also take the crossing DC gain back inside its row.
+     - ss may stay short after the other levers
+     - Not taken. The redesign's five-seed mean at ss was 62.46 dB on the model, above the 60.5 dB aim.
+     - sndr at ss, five seeds, in the design notes.

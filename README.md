@@ -30,9 +30,9 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 | trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.205 to 0.212, 0.204 to 0.212 and 0.221 to 0.231 mV over 30 samples at tt, ss and ff | calibration |
 | trip_monotonic, reversals across the trip point (project row) | 0 | 0 at tt | trip_sweep |
 | drawn latch, preamplifier and trim DAC | zero DRC errors, LVS match | all three pass, with their own rows met at tt, ss and ff | signoff run on signoff/latch.toml, preamp.toml, trim_dac.toml |
-| sndr, SNDR at −6 dBFS in 500 kHz with noise | at least 60 dB | 57.88, 56.85 and 56.83 dB at tt, ss and ff, not met | sndr, model, 65536 samples |
-| sqnr, the same without noise (project row) | at least 60 dB | 65.12, 62.20 and 62.22 dB | sndr, model |
-| model_gap, model against the transistor tone (project row) | at most 1 dB | 7.19 dB (70.39 against 63.20 dB) at tt, not met (63.75 dB on the same record in a run outside signoff) | tone, model and extracted latch, preamplifier and trim DAC |
+| sndr, SNDR at −6 dBFS in 500 kHz with noise | at least 60 dB | 57.75, 57.17 and 56.90 dB at tt, ss and ff, not met | sndr, model, 65536 samples |
+| sqnr, the same without noise (project row) | at least 60 dB | 65.21, 62.04 and 62.19 dB | sndr, model |
+| model_replay, the model's loop filter and DAC replaying the transistor tone's bits (project row) | at most 10 uV in band at B | 136.7 uV on a 384-cycle copy of the tone deck at tt, not met | tone post on a copy of the tone deck outside signoff, model and extracted latch, preamplifier and trim DAC |
 | model_agreement, model DC transfer against the transistors' | at most 2.5% FS | 0.78, 0.78 and 0.78% FS | dc_transfer, model and extracted latch, preamplifier and trim DAC |
 | cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.49 to +0.49, −0.55 to +0.73 and −0.37 to +0.67 mV over 30 samples and three inputs at tt, ss and ff | calibration, model with the logic, trip points of each sample from the extracted quantizer |
 | cal_clocks, clocks from reset to done | at most 30,000 | 29,164 for every sample and input | calibration, model with the logic |
@@ -69,6 +69,7 @@ The machine needs ngspice, Icarus Verilog (iverilog and vvp), Yosys, OpenROAD wi
 | `make flow` | takes the calibration logic through the stock OpenROAD flow into `build/flow/`, and writes its routed netlist as CDL for the supply bench (about 4 minutes) |
 | `make plots` | remakes the datasheet's plots in `doc/` from the last `signoff run` of the main configuration |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, and dc_transfer at two of them (about an hour) |
+| `make scan` | scans SNDR on the model over comparator noise and loop variants, on each corner's parameter set from the sndr bench (about 40 minutes) |
 | `make tone-tight` | runs the tone and the trip sweep at reltol 1e-5 (several hours) |
 
 ## Sign-off
