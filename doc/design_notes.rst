@@ -666,4 +666,4 @@ The cap_dac and cal_short benches were run alone at the six crossings on the tra
 Offset at ss
 ~~~~~~~~~~~~
 
-At ss the redesign's dc_transfer gave −0.4688, +0.0469 and +0.5312 at −0.25, 0 and +0.25 V, an offset of 4.69% FS against the 3% row, and the model −0.5234, 0.0000 and +0.5234, a difference of 5.47% FS against the 2.5% row (dc_transfer at ss). tt and ff met every dc row. At zero input the bitstream settled into a 01110 pattern for its first 50 cycles before it fell into 1010. The same zero-input run with the clock's high time 1 ns longer, so that the deadline came 1 ns later, gave 0.0000 and a 1010 pattern (copy of the level run, outside signoff). Each half of the redesign alone shifted the ss transfer the same way: the new quantizer with the first loop filter and DAC gave an offset of 2.34% FS and a model difference of 3.13% FS, and the new loop filter and DAC with the first quantizer a model difference of 3.91% FS. Both move the StrongARM's evaluation later against the deadline at ss, the reordered phases by 0.38 ns and the strobe gate by the NAND with clk. A decision after an opposite one, with a few microvolts at B, takes about the recovery time of 4.05 ns for 0.5 mV plus several latch time constants, and at ss that reaches the deadline, so late decisions are the likely cause. The model does not see them, because its latch timing comes from a decision from rest. The next step is an earlier strobe at ss, by a shorter delay before the strobe or a shorter strobe chain, with the comparator noise rerun at every corner, and a latch timing in the model that starts from an opposite decision.
+At ss the redesign's dc_transfer gave −0.4688, +0.0469 and +0.5312 at −0.25, 0 and +0.25 V, an offset of 4.69% FS against the 3% row, and the model −0.5234, 0.0000 and +0.5234, a difference of 5.47% FS against the 2.5% row (dc_transfer at ss). tt and ff met every dc row. At zero input the bitstream settled into a 01110 pattern for its first 50 cycles before it fell into 1010. The same zero-input run with the clock's high time 1 ns longer, so that the deadline came 1 ns later, gave 0.0000 and a 1010 pattern (copy of the level run, outside signoff). Each half of the redesign alone shifted the ss transfer the same way: the new quantizer with the first loop filter and DAC gave an offset of 2.34% FS and a model difference of 3.13% FS, and the new loop filter and DAC with the first quantizer a model difference of 3.91% FS. Both move the StrongARM's evaluation later against the deadline at ss, the reordered phases by 0.38 ns and the strobe gate by the NAND with clk. A decision after an opposite one, with a few microvolts at B, takes about the recovery time of 4.05 ns for 0.5 mV plus several latch time constants, and at ss that reaches the deadline, so late decisions are the likely cause. The model does not see them, because its latch timing comes from a decision from rest. A copy of the zero-input run with the delay resistor ahead of the strobe at a third of its length (15 um against 45 um) gave 0.0078, one count (outside signoff). The next step is that earlier strobe, with the comparator noise, recovery and the DC rows rerun at every corner, and a latch timing in the model that starts from an opposite decision.
