@@ -443,7 +443,7 @@ The gap between p1 and p2 exceeds the planned 0.3 to 0.6 ns at ss, because gate 
 Real-number model
 -----------------
 
-The model is the SystemVerilog module ``mauve_delta_model`` in model/mauve_delta_model.sv. It steps the two-node RC ladder of each side (source resistance, Rin, C1, R2 and C2) from one clock phase to the next with its exact discrete-time solution. At the strobe the quantizer compares B with the trip point of the present trim code. At the deadline the DAC1 and DAC2 packets are dumped into the chosen side, and a decision that the latch time constant puts after the deadline keeps the previous bit. dout is retimed on the rising edge of clk as the kit flip-flop does. While cal_short is high, only the fraction cal_residual of the differential input reaches the loop. With noise switched on, the model adds the comparator noise at each strobe, the thermal noise of the resistors and the kT/C noise of the DAC capacitors, from seeded generators.
+The model is the SystemVerilog module ``mauve_delta_model`` in model/mauve_delta_model.sv. It steps the two-node RC ladder of each side (source resistance, Rin, C1, R2 and C2) from one clock phase to the next with its exact discrete-time solution. At the strobe the quantizer compares B with the trip point of the present trim code. At the deadline the DAC1 and DAC2 packets are dumped into the chosen side, and a decision that the latch time constant puts after the deadline keeps the previous bit. dout is retimed on the rising edge of clk as the kit flip-flop does. While cal_short is high, the midpoints of the two Rin halves are tied through a conductance set from the measured cal_residual. The two sides carry their own Rin halves, C1, R2, C2 and packets, so the loop filter's mismatch of a sample enters the offset that calibration leaves. With noise switched on, the model adds the comparator noise at each strobe, the thermal noise of the resistors and the kT/C noise of the DAC capacitors, from seeded generators.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +459,7 @@ The model is the SystemVerilog module ``mauve_delta_model`` in model/mauve_delta
      - trim code, trim[6] the MSB
    * - cal_short
      - input
-     - while high, only the short's residual of the differential input reaches the loop
+     - while high, the Rin midpoints are tied through the short's measured conductance
    * - dout
      - output
      - the decision, retimed on the rising edge of clk
@@ -477,6 +477,12 @@ The model is the SystemVerilog module ``mauve_delta_model`` in model/mauve_delta
      - differential peak, frequency and start time of a sine input
    * - +noise=0 or 1, +seed=N
      - noise off or on, and the seed of its generators
+   * - +initial_a=VOLTS, +initial_b=VOLTS
+     - starting voltage of A and B on both sides, 0.25 and 0.247 V when absent
+   * - +replay=PATH, +state_ap, +state_an, +state_bp, +state_bn
+     - replay open loop the bits in PATH from the given A and B at the first strobe, in place of the model's own decisions
+   * - +trace=PATH
+     - write A and B of both sides at every strobe, with the bit that the following deadline dumps, to PATH
 
 The parameters are read at time zero, and a missing or unparsed name stops the run with $fatal. Every parameter of a judged run comes from block simulations of the same corner in the same sign-off run, and the quantizer's trip points come from the same mismatch sample.
 
@@ -493,6 +499,8 @@ The parameters are read at time zero, and a missing or unparsed name stops the r
      - in calibration, the trip search of that mismatch sample on the transistor quantizer (extracted core). Elsewhere, a bisection at code 64 with the other codes placed at the nominal 0.2 mV step. The model interpolates linearly between codes 0 and 63 and between codes 64 and 127, and a higher code gives a lower trip point.
    * - Strobe time, deadline, latch time constant and reference decision time
      - transients of the clock generator, bias, preamplifier, trim DAC and latch at 1 mV and 0.1 mV beyond the trip point
+   * - Relative mismatch of each side's first and second Rin halves, C1, R2, C2 and the DAC1 and DAC2 packets
+     - in calibration, the same AC probe and packet transient run again on the other side of that mismatch sample's own netlist. Elsewhere zero.
    * - cal_residual
      - operating points of the loop filter with the short open and closed at +0.5 and −0.5 V through the 1 kOhm sources, from the difference of the two signs
    * - Comparator noise
