@@ -191,18 +191,17 @@ def test_short_offset_is_kept_out_of_the_residual():
         mp.short_residual(-9.8e-6, 9.8e-6, 3e-9, -3e-9)
 
 
-def test_loop_parameters_refuse_a_missing_or_impossible_value(tmp_path, monkeypatch):
-    monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("c_b = 2.1e-11\n", "")))
-    with pytest.raises(ngspice.SimulationError):
-        mp.loop_parameters(environment(tmp_path))
-    monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("c_a = 4.0e-11", "c_a = -4.0e-11")))
-    with pytest.raises(mp.ParameterError):
-        mp.loop_parameters(environment(tmp_path))
-    monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("c2_n = 2.11e-11\n", "")))
-    with pytest.raises(ngspice.SimulationError):
-        mp.loop_parameters(environment(tmp_path))
-    monkeypatch.setattr(mp.ngspice, "run", fake_run(LOOP_LOG.format(plus=3e-9, minus=-3e-9).replace("r2_p = 2.5e4", "r2_p = -2.5e4")))
-    with pytest.raises(mp.ParameterError):
+@pytest.mark.parametrize("old, new, error", [
+    ("c_b = 2.1e-11\n", "", ngspice.SimulationError),
+    ("c_a = 4.0e-11", "c_a = -4.0e-11", mp.ParameterError),
+    ("c2_n = 2.11e-11\n", "", ngspice.SimulationError),
+    ("r2_p = 2.5e4", "r2_p = -2.5e4", mp.ParameterError),
+])
+def test_loop_parameters_refuse_a_missing_or_impossible_value(tmp_path, monkeypatch, old, new, error):
+    log = LOOP_LOG.format(plus=3e-9, minus=-3e-9)
+    assert old in log
+    monkeypatch.setattr(mp.ngspice, "run", fake_run(log.replace(old, new)))
+    with pytest.raises(error):
         mp.loop_parameters(environment(tmp_path))
 
 
