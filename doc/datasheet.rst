@@ -193,7 +193,7 @@ These rows run at one corner, because an RTL simulation bears on no process corn
 
 .. image:: calibrated_offset.png
 
-The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit. Every sample at every corner ends within −0.55 and +0.73 mV, at zero input and with ±0.5 V applied through the short, after 29,164 clocks. The model's two sides are matched, so these offsets leave out the loop filter's own mismatch. With the short closed, that mismatch drives up to 1.90 mV of input-referred offset in the worst sample (calibration.short_offset_mv), which the search trims in, and no row yet measures the offset that it leaves at the input on transistors.
+The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit. Every sample at every corner ends within −0.86 and +1.53 mV, at zero input and with ±0.5 V applied through the short, after 29,164 clocks. The model's two sides carry each sample's own loop filter values, so these offsets contain the loop filter's mismatch. With the short closed, that mismatch drives up to 1.90 mV of input-referred offset in the worst sample (calibration.short_offset_mv), which the search trims in, and the part that the open loop sees differently stays after calibration.
 
 Results
 -------
@@ -228,8 +228,8 @@ Results
    * - Model DC transfer against the transistors', largest difference (% FS)
      - at most 2.5
      - 0.78
-     - 0.78
-     - 0.78
+     - 1.56
+     - 0.00
      - dc_transfer, model and extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
@@ -263,15 +263,15 @@ Results
      - sndr, model
    * - Model's loop filter and DAC replaying the transistor tone's bits, in-band rms difference at B (uV, project row model_replay)
      - at most 10
-     - 136.7 on a 384-cycle copy of the tone deck, not met
+     - 106.4, not met
      - not run
      - not run
-     - tone post outside signoff, model and extracted core
+     - tone, model and extracted core
    * - Offset after calibration, every mismatch sample (mV)
      - within ±2.5
-     - −0.49 to +0.49
-     - −0.55 to +0.73
-     - −0.37 to +0.67
+     - −0.79 to +1.22
+     - −0.86 to +1.53
+     - −0.73 to +1.16
      - calibration, model with the logic
    * - Clocks from the release of reset to done, every mismatch sample
      - at most 30,000
@@ -296,7 +296,7 @@ The DC transfer starts from an .ic at the settled common mode and counts 256 cyc
 
 The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current is the sum of two transients at tt (supply_current, signoff sim on this tree). The modulator converts a 0.1 V input for 3 us and draws 510.8 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone for four clock periods in its calibrated state, with its clock gated and dout toggling every period, and draws 1.48 uA. It is not simulated inside the modulator's transient, because its 6,450 transistors would make that run many times longer.
 
-The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.0 to 65.2 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB. A redesign with packets that track over the corners, a faster first integrator and a quieter quantizer reached 62.1 to 62.6 dB on the model, but its transistors miss the DC rows at ss, so it is not in this release. The design notes record both. The model's loop filter and DAC, replaying the transistor tone's bits from its A and B, differ from the transistors by 136.7 uV in band at B on a 384-cycle copy of the tone deck, against 10 uV, and the project row stands open in signoff/pending. The model's own noiseless tone on the same stimulus is printed beside the transistors' and gates nothing. The DC transfer agrees within 0.78% FS at every corner.
+The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.0 to 65.2 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB. A redesign with packets that track over the corners, a faster first integrator and a quieter quantizer reached 62.1 to 62.6 dB on the model, but its transistors miss the DC rows at ss, so it is not in this release. The design notes record both. The model's loop filter and DAC, replaying the transistor tone's bits from its A and B, differ from the transistors by 106.4 uV in band at B over the tone's 2048 counted cycles, against 10 uV, and the project row stands open in signoff/pending. The model's own noiseless tone on the same stimulus gave 64.50 dB beside the transistors' 63.20 dB, and gates nothing. The DC transfer agrees within 1.56% FS at every corner.
 
 Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending. No retune of the loop filter and DAC that the model tried meets the sndr row, so the loop is as first designed.
 

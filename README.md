@@ -32,9 +32,9 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 | drawn latch, preamplifier and trim DAC | zero DRC errors, LVS match | all three pass, with their own rows met at tt, ss and ff | signoff run on signoff/latch.toml, preamp.toml, trim_dac.toml |
 | sndr, SNDR at −6 dBFS in 500 kHz with noise | at least 60 dB | 57.75, 57.17 and 56.90 dB at tt, ss and ff, not met | sndr, model, 65536 samples |
 | sqnr, the same without noise (project row) | at least 60 dB | 65.21, 62.04 and 62.19 dB | sndr, model |
-| model_replay, the model's loop filter and DAC replaying the transistor tone's bits (project row) | at most 10 uV in band at B | 136.7 uV on a 384-cycle copy of the tone deck at tt, not met | tone post on a copy of the tone deck outside signoff, model and extracted latch, preamplifier and trim DAC |
-| model_agreement, model DC transfer against the transistors' | at most 2.5% FS | 0.78, 0.78 and 0.78% FS | dc_transfer, model and extracted latch, preamplifier and trim DAC |
-| cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.49 to +0.49, −0.55 to +0.73 and −0.37 to +0.67 mV over 30 samples and three inputs at tt, ss and ff | calibration, model with the logic, trip points of each sample from the extracted quantizer |
+| model_replay, the model's loop filter and DAC replaying the transistor tone's bits (project row) | at most 10 uV in band at B | 106.4 uV at tt over the 2048 counted cycles, not met; the model's own noiseless tone on the same stimulus 64.50 dB against the transistors' 63.20 dB | tone, model and extracted latch, preamplifier and trim DAC |
+| model_agreement, model DC transfer against the transistors' | at most 2.5% FS | 0.78, 1.56 and 0.00% FS | dc_transfer, model and extracted latch, preamplifier and trim DAC |
+| cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.79 to +1.22, −0.86 to +1.53 and −0.73 to +1.16 mV over 30 samples and three inputs at tt, ss and ff, with each sample's loop filter mismatch in the model | calibration, model with the logic, trip points and loop filter values of each sample from its own netlist |
 | cal_clocks, clocks from reset to done | at most 30,000 | 29,164 for every sample and input | calibration, model with the logic |
 | logic_bench and logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic_bench, RTL with the model in Icarus |
 | logic_violations, logic_setup_slack, logic_hold_slack | 0, at least 0 ns, at least 0 ns | 0 violations, setup 0.70 ns and hold 0.24 ns (worst of ss_n40C_1v28 and ff_n40C_1v56, 5% derate) | logic_flow (signoff sim on this tree), stock OpenROAD flow on sky130_fd_sc_hd |
