@@ -18,9 +18,14 @@ STOP = 3e-6
 AVERAGE_FROM = 1e-6
 LOGIC_STEP = 50e-12
 LOGIC_PERIODS = 4
+SEARCH_PERIODS = 10
 LOGIC = "xlogic"
-CLOCK_GATE = "clock_gate"
 MARGIN = 0.1
+RUNNING = "running"
+TIMER_BITS = 13
+TIMER_SEED = 1
+SEARCH_CLOCKS = 1000
+SEARCH_COUNT = 500
 
 # registers after the last step, with the search's data-dependent ones at their reset values
 AFTER_CALIBRATION = {
@@ -44,6 +49,31 @@ AFTER_CALIBRATION = {
     "trim": 64,
     "cal_short": 0,
     "done": 1,
+    "clock_gate": 0,
+    "decision_gate": 0,
+}
+
+
+def timer_at(clocks, seed=TIMER_SEED):
+    """The search timer after a number of clocks, stepped as the logic's LFSR (x^13 + x^4 + x^3 + x + 1)."""
+    state = seed
+    for _ in range(clocks):
+        feedback = (state >> 12 ^ state >> 3 ^ state >> 2 ^ state) & 1
+        state = (state << 1 | feedback) & ((1 << TIMER_BITS) - 1)
+    return state
+
+
+# registers while the first step of the search counts
+SEARCH_COUNTING = {
+    **AFTER_CALIBRATION,
+    "timer": timer_at(SEARCH_CLOCKS),
+    "counting": 1,
+    "ones": SEARCH_COUNT,
+    "zeros": SEARCH_COUNT,
+    "bit_mask": 0b1000000,
+    "cal_short": 1,
+    "done": 0,
+    "clock_gate": 1,
 }
 
 # expected level of each watched node, 1 for high
@@ -54,20 +84,25 @@ WATCHED = {
     "gated_clk": 0,
 }
 
+SEARCH_WATCHED = {
+    "done": 0,
+    "cal_short": 1,
+    **{f"trim{bit}": (64 >> bit) & 1 for bit in range(modulator.TRIM_BITS)},
+    "gated_clk": RUNNING,
+}
+
 
 class SupplyError(RuntimeError):
     pass
 
 
-def register_state(bits, registers=AFTER_CALIBRATION, enable=0):
-    """0 or 1 for every register bit that the netlist holds, and the clock gate's latched enable."""
-    state = {CLOCK_GATE: enable}
+def register_state(bits, registers=AFTER_CALIBRATION):
+    """0 or 1 for every register bit that the netlist holds, and for every clock gate's latched enable."""
+    state = {}
     for bit in bits:
-        if bit == CLOCK_GATE:
-            continue
         match = re.fullmatch(r"(\w+)(?:\[(\d+)\])?", bit)
         if not match or match.group(1) not in registers:
-            raise SupplyError(f"no state after calibration is given for register {bit}")
+            raise SupplyError(f"no state is given for register {bit}")
         index = int(match.group(2) or 0)
         state[bit] = (registers[match.group(1)] >> index) & 1
     return state
@@ -134,14 +169,15 @@ def modulator_deck(env):
     return "\n".join(lines) + "\n"
 
 
-def logic_deck(env, conversion, cells, logic_ic):
-    """The routed logic alone, calibrated and gated, clocked, with dout toggling every period as at mid-scale."""
+def logic_deck(env, conversion, cells, logic_ic, title="after calibration", periods=LOGIC_PERIODS,
+               watched=WATCHED, average="logic_avg"):
+    """The routed logic alone from a register state, clocked, with dout toggling every period as at mid-scale."""
     vdd = env["vdd"]
     period = modulator.PERIOD
-    stop = LOGIC_PERIODS * period
-    probes = " ".join(f"v({watched_node(name)})" for name in WATCHED)
+    stop = periods * period
+    probes = " ".join(f"v({watched_node(name)})" for name in watched)
     lines = [
-        "* supply current of the calibration logic after calibration",
+        f"* supply current of the calibration logic {title}",
         f'.include "{env["header"]}"',
         *cells,
         *conversion.lines,
@@ -157,9 +193,9 @@ def logic_deck(env, conversion, cells, logic_ic):
         ".control",
         f"save vlogic#branch {probes}",
         f"tran {LOGIC_STEP} {stop}",
-        f"meas tran logic_avg avg i(vlogic) from={period} to={stop}",
-        *[f"meas tran {name}_min min v({watched_node(name)}) from=0 to={stop}" for name in WATCHED],
-        *[f"meas tran {name}_max max v({watched_node(name)}) from=0 to={stop}" for name in WATCHED],
+        f"meas tran {average} avg i(vlogic) from={period} to={stop}",
+        *[f"meas tran {name}_min min v({watched_node(name)}) from=0 to={stop}" for name in watched],
+        *[f"meas tran {name}_max max v({watched_node(name)}) from=0 to={stop}" for name in watched],
         ".endc",
         ".end",
     ]
@@ -172,13 +208,17 @@ def levels(text, names=WATCHED):
 
 
 def state_failures(found, vdd, expected=WATCHED, margin=MARGIN):
-    """Every watched node that left its expected level at any time of the run."""
+    """Every watched node that left its expected level at any time of the run, or a running one that stopped."""
     failures = []
     for name, high in expected.items():
         if name not in found:
             failures.append(f"{name} was not measured")
             continue
         low_volts, high_volts = found[name]
+        if high == RUNNING:
+            if low_volts > margin * vdd or high_volts < (1 - margin) * vdd:
+                failures.append(f"{name} ran only from {low_volts:.3f} to {high_volts:.3f} V")
+            continue
         if high and low_volts < (1 - margin) * vdd:
             failures.append(f"{name} fell to {low_volts:.3f} V")
         if not high and high_volts > margin * vdd:
@@ -186,43 +226,60 @@ def state_failures(found, vdd, expected=WATCHED, margin=MARGIN):
     return failures
 
 
-def currents(modulator_text, logic_text):
-    """Supply figures in uA, each drawn from its source, and the sum that the supply row judges."""
+def currents(modulator_text, logic_text, search_text):
+    """Supply figures in uA, each drawn from its source, and the sums that the supply rows judge."""
     figures = {
         "modulator_ua": -ngspice.measured(modulator_text, "supply_avg") * 1e6,
         "logic_ua": -ngspice.measured(logic_text, "logic_avg") * 1e6,
+        "logic_search_ua": -ngspice.measured(search_text, "search_avg") * 1e6,
         "iref_ua": -ngspice.measured(modulator_text, "reference_avg") * 1e6,
     }
     for name, value in figures.items():
         if not value > 0:
             raise SupplyError(f"{name} is {value:.4g}, but every source must deliver current")
     figures["idd_ua"] = figures["modulator_ua"] + figures["logic_ua"]
+    figures["idd_search_ua"] = figures["modulator_ua"] + figures["logic_search_ua"]
     return figures
+
+
+def held_state(text, vdd, expected, state):
+    found = levels(text, expected)
+    for name, (low_volts, high_volts) in found.items():
+        print(f"* {state}, {name}: {low_volts:.4f} to {high_volts:.4f} V")
+    failures = state_failures(found, vdd, expected)
+    if failures:
+        raise SupplyError(f"the state {state} did not hold: " + "; ".join(failures))
 
 
 def main():
     env = ngspice.signoff_environment()
     conversion, cells, module = logic_netlist()
     bits = [gate_netlist.state_key(instance) for instance, _ in conversion.storage]
-    logic_ic = gate_netlist.initial_conditions(module, conversion, register_state(bits), LOGIC, env["vdd"])
     for cell, count in sorted(conversion.left_out.items()):
         print(f"* left out, no devices: {cell} x{count}")
     for cell, count in sorted(conversion.added.items()):
         print(f"* placed on the logic supply only: {cell} x{count}")
 
+    # calibrated and gated
+    logic_ic = gate_netlist.initial_conditions(module, conversion, register_state(bits), LOGIC, env["vdd"])
     logic_text = ngspice.run(logic_deck(env, conversion, cells, logic_ic), env["dir"], "logic")
-    found = levels(logic_text)
-    for name, (low_volts, high_volts) in found.items():
-        print(f"* {name}: {low_volts:.4f} to {high_volts:.4f} V")
-    failures = state_failures(found, env["vdd"])
-    if failures:
-        raise SupplyError("the calibrated state did not hold: " + "; ".join(failures))
+    held_state(logic_text, env["vdd"], WATCHED, "after calibration")
+
+    # first search step counting
+    search_ic = gate_netlist.initial_conditions(module, conversion, register_state(bits, SEARCH_COUNTING), LOGIC,
+                                                env["vdd"])
+    search_deck = logic_deck(env, conversion, cells, search_ic, "while the search counts", SEARCH_PERIODS,
+                             SEARCH_WATCHED, "search_avg")
+    search_text = ngspice.run(search_deck, env["dir"], "logic_search")
+    held_state(search_text, env["vdd"], SEARCH_WATCHED, "while the search counts")
 
     modulator_text = ngspice.run(modulator_deck(env), env["dir"], "modulator")
-    figures = currents(modulator_text, logic_text)
+    figures = currents(modulator_text, logic_text, search_text)
     print(f"modulator_ua = {figures['modulator_ua']:.2f}")
     print(f"logic_ua = {figures['logic_ua']:.3f}")
+    print(f"logic_search_ua = {figures['logic_search_ua']:.2f}")
     print(f"idd_ua = {figures['idd_ua']:.2f}")
+    print(f"idd_search_ua = {figures['idd_search_ua']:.2f}")
     print(f"iref_ua = {figures['iref_ua']:.2f}")
 
 

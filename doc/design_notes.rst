@@ -356,7 +356,12 @@ Supply current with the calibration logic
 
 The first bench put the flow's routed netlist, as instances of the kit's cell SPICE, into the modulator's 3 us converting transient. At tt that run had not finished after signoff's 30 minutes, and a 40 ns transient of the logic alone had not left ngspice's set-up after 105 s with 2.3 GB in use. The logic alone, 497 cells with devices and 6,858 transistors at the time, behaved the same way without a start-up file (still in set-up after 3.5 minutes with 1.2 GB, run outside signoff). ngspice's default reading copies every binned model of the kit's transistor subcircuits into each instance. The hsa compatibility mode, which signoff's start-up file sets for command benches, took the same deck through set-up in under 45 s with 384 MB, and four clock periods in 4.3 minutes in all (run outside signoff). The bench therefore simulates the logic alone over four periods, in its calibrated state with its clock gated, and adds its supply current to that of the modulator's converting transient. The routed netlist is read from the CDL that OpenROAD writes against the kit's cell netlist, and its pins are matched by name to the kit's cell SPICE.
 
-The first run of the logic alone drew 41 uA after calibration (run outside signoff). The reset synchroniser ran on the free-running clock, so the clock tree that the flow built for it (a delay chain and four sky130_fd_sc_hd__clkbuf_16) toggled every period, as did the root buffers in front of the clock gate. The synchroniser now runs on the gated clock. The gate is open while done is low, and done is cleared with the synchroniser by rst_n, so the search starts after the same two edges. After calibration only the clock gate's input toggles, and the logic, now 488 cells with devices and 6,450 transistors, draws 1.48 uA (supply_current at tt, signoff sim). With the new placement the setup slack at ss_n40C_1v28 fell from 1.72 to 0.70 ns (logic_flow). Its worst path is now the cal_short output, through 3.18 ns of gated clock tree, the flip-flop and an output delay buffer of 4.42 ns, against the 2 ns output delay of the constraints.
+The first run of the logic alone drew 41 uA after calibration (run outside signoff). The reset synchroniser ran on the free-running clock, so the clock tree that the flow built for it (a delay chain and four sky130_fd_sc_hd__clkbuf_16) toggled every period, as did the root buffers in front of the clock gate. The synchroniser now runs on the gated clock. The gate is open while done is low, and done is cleared with the synchroniser by rst_n, so the search starts after the same two edges. After calibration only the clock gate's input toggles, and the logic draws 1.48 uA (supply_current at tt, signoff sim).
+
+Supply current while the search counts
+--------------------------------------
+
+The supply row names no operating state, so the supply bench also runs the routed logic while the first step of the search counts, for ten clock periods with dout toggling every period. With the flow's stock clock tree the logic drew 125.4 uA there, and with the modulator's 510.8 uA the sum was 636.2 uA against 600 uA (supply_current at tt, signoff sim). All 107 flip-flops were clocked in every period of the 0.46 ms search, through a tree of nine sky130_fd_sc_hd__clkbuf_16 and six balancing loads that CTS had added, one of them a bufinv_16. The clock tree is now built of clkbuf_4 without balancing loads (CTS_ARGS in the flow configuration). A second clock gate (decision_gate) passes edges to the 54 registers of the distance, the comparison and the decision only in the last four clocks of each step, while one of post[5:2] is set, because those registers never change while a step settles and counts. The clock tree alone brought the logic to 85.4 uA, 3.8 uA inside the row, which the spread of about ±5 uA between periods left too thin. With both changes the logic draws 57.1 uA while the search counts and 1.48 uA after calibration (supply_current at tt, signoff sim), and the search is the same clock for clock (Icarus, the previous and the present RTL side by side over six searches and a reset in mid-search).
 
 Crossings
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. A second round followed once the first transistor circuit converted, with cases 11 to 18, worked from the netlists, the first results and the revised plan. A third round, cases 19 to 27, followed once the model measured SNDR with noise at every corner and missed the 60 dB row. It was worked from the model's noise parts, the sign-off parameter sets of each corner, scans of the model and the netlists. Where a case's fix is not yet in the netlists, the table says so. The table keeps each failing case with the bench or run that covers it in this project.
+The architecture was reviewed before any circuit existed, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small time-stepped estimates of the loop. Every finding was accepted and the architecture carries its fix. A second round followed once the first transistor circuit converted, with cases 11 to 18, worked from the netlists, the first results and the revised plan. A third round, cases 19 to 27, followed once the model measured SNDR with noise at every corner and missed the 60 dB row. It was worked from the model's noise parts, the sign-off parameter sets of each corner, scans of the model and the netlists. Cases from 28 on were found later, by runs of the circuit. Where a case's fix is not yet in the netlists, the table says so. The table keeps each failing case with the bench or run that covers it in this project.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - ss may stay short after the other levers
      - Not taken. The redesign's five-seed mean at ss was 62.46 dB on the model, above the 60.5 dB aim.
      - sndr at ss, five seeds, in the design notes.
+   * - 28
+     - While the search counts, a clkbuf_16 tree with balancing loads clocks all 107 flip-flops every period, 636.2 uA at tt.
+     - supply_current_search
+     - clkbuf_4 tree without balancing loads, decision registers on their own clock gate.
+     - supply_current, idd_search_ua at tt.

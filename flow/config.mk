@@ -16,3 +16,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export OR_SEED = 1
+
+# clock tree
+# small buffers and no balancing loads, because the tree toggles in every period of the search
+# CTS_ARGS replaces the flow's own arguments, so the first two are repeated here
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load

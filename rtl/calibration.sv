@@ -29,6 +29,7 @@ module calibration (
   localparam logic [12:0] COUNT_END = timer_at(SETTLE_CLOCKS + COUNT_CLOCKS - 1);
 
   logic        gated_clk;
+  logic        decision_clk;
   logic [1:0]  reset_sync;
   logic        search_rst_n;
   logic        dout_sample;
@@ -64,6 +65,15 @@ module calibration (
     .GCLK (gated_clk)
   );
 
+  // The registers of the distance, the comparison and the decision change only
+  // in the last four clocks of a step, so their clock is gated off while the
+  // step settles and counts.
+  sky130_fd_sc_hd__dlclkp_1 decision_gate (
+    .CLK  (gated_clk),
+    .GATE (|post[5:2]),
+    .GCLK (decision_clk)
+  );
+
   // Every path must close at ss_n40C_1v28, where a flip-flop and three gates
   // take most of the 15.625 ns period. The counters therefore carry through
   // registers, and each step ends with six clocks (post) that flush the
@@ -78,17 +88,6 @@ module calibration (
       zeros <= '0;
       ones_carry <= '0;
       zeros_carry <= '0;
-      above <= 1'b0;
-      distance <= '0;
-      nibble_less <= '0;
-      nibble_equal <= '0;
-      closer <= 1'b0;
-      bit_mask <= 7'b1000000;
-      best_code <= 7'b1000000;
-      best_distance <= '1;
-      trim <= 7'b1000000;
-      cal_short <= 1'b1;
-      done <= 1'b0;
     end else if (!done) begin
       dout_sample <= dout;
       timer <= timer_next(timer);
@@ -114,6 +113,29 @@ module calibration (
       if (zeros_carry[0]) zeros[7:4] <= zeros[7:4] + 4'd1;
       if (zeros_carry[1]) zeros[12:8] <= zeros[12:8] + 5'd1;
 
+      // next step
+      if (post[5]) begin
+        timer <= TIMER_SEED;
+        ones <= '0;
+        zeros <= '0;
+      end
+    end
+  end
+
+  always_ff @(posedge decision_clk or negedge search_rst_n) begin
+    if (!search_rst_n) begin
+      above <= 1'b0;
+      distance <= '0;
+      nibble_less <= '0;
+      nibble_equal <= '0;
+      closer <= 1'b0;
+      bit_mask <= 7'b1000000;
+      best_code <= 7'b1000000;
+      best_distance <= '1;
+      trim <= 7'b1000000;
+      cal_short <= 1'b1;
+      done <= 1'b0;
+    end else if (!done) begin
       // distance from half, taken from the zeros below half
       if (post[2]) begin
         above <= ones[12] || (ones[11] && ones[10:0] != '0);
@@ -137,10 +159,6 @@ module calibration (
 
       // decision and next trial
       if (post[5]) begin
-        timer <= TIMER_SEED;
-        ones <= '0;
-        zeros <= '0;
-
         if (closer) begin
           best_distance <= distance;
           best_code <= trim;

@@ -191,6 +191,35 @@ def test_register_state_of_an_unknown_register_fails():
         supply_current.register_state(["trim[6]", "spare[0]"])
 
 
+def test_timer_steps_as_the_logic_lfsr():
+    # 114 and 3081 are the RTL's timer_next applied 1000 and 63 times in Icarus
+    assert [supply_current.timer_at(clocks) for clocks in range(5)] == [1, 3, 7, 14, 28]
+    assert supply_current.timer_at(1000) == 114
+    assert supply_current.timer_at(63) == 3081
+
+
+def test_timer_has_the_full_period():
+    states = {supply_current.timer_at(clocks) for clocks in range(8191)}
+    assert len(states) == 8191 and 0 not in states
+    assert supply_current.timer_at(8191) == 1
+
+
+def test_register_state_while_the_search_counts():
+    bits = ["trim[6]", "trim[0]", "done", "cal_short", "counting", "ones[2]", "ones[3]", "zeros[8]", "zeros[9]",
+            "timer[1]", "timer[0]", "bit_mask[6]", "bit_mask[0]", "clock_gate", "decision_gate"]
+    state = supply_current.register_state(bits, supply_current.SEARCH_COUNTING)
+    assert state == {"trim[6]": 1, "trim[0]": 0, "done": 0, "cal_short": 1, "counting": 1, "ones[2]": 1,
+                     "ones[3]": 0, "zeros[8]": 1, "zeros[9]": 0, "timer[1]": 1, "timer[0]": 0, "bit_mask[6]": 1,
+                     "bit_mask[0]": 0, "clock_gate": 1, "decision_gate": 0}
+
+
+def test_register_state_of_a_register_missing_from_the_search_fails():
+    registers = dict(supply_current.SEARCH_COUNTING)
+    del registers["ones"]
+    with pytest.raises(supply_current.SupplyError, match="ones\\[3\\]"):
+        supply_current.register_state(["trim[6]", "ones[3]"], registers)
+
+
 def test_held_state_passes():
     found = supply_current.levels((CASES / "supply_state_hold.log").read_text())
     assert supply_current.state_failures(found, VDD) == []
@@ -219,6 +248,32 @@ def test_unmeasured_node_fails():
     assert supply_current.state_failures(found, VDD) == ["trim0 was not measured"]
 
 
+def search_levels():
+    return supply_current.levels((CASES / "supply_search_running.log").read_text(), supply_current.SEARCH_WATCHED)
+
+
+def test_running_search_passes():
+    assert supply_current.state_failures(search_levels(), VDD, supply_current.SEARCH_WATCHED) == []
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (0.0, 0.1, "gated_clk ran only from 0.000 to 0.100 V"),
+    (1.3, 1.35, "gated_clk ran only from 1.300 to 1.350 V"),
+    (0.2, 1.35, "gated_clk ran only from 0.200 to 1.350 V"),
+    (0.0, 1.1, "gated_clk ran only from 0.000 to 1.100 V"),
+])
+def test_stopped_or_short_clock_fails(low, high, message):
+    found = search_levels()
+    found["gated_clk"] = (low, high)
+    assert supply_current.state_failures(found, VDD, supply_current.SEARCH_WATCHED) == [message]
+
+
+def test_calibrated_record_fails_the_search_state():
+    found = supply_current.levels((CASES / "supply_state_hold.log").read_text(), supply_current.SEARCH_WATCHED)
+    assert supply_current.state_failures(found, VDD, supply_current.SEARCH_WATCHED) == [
+        "done rose to 1.350 V", "cal_short fell to 0.000 V", "gated_clk ran only from -0.002 to 0.002 V"]
+
+
 def test_truncated_record_fails():
     with pytest.raises(ngspice.SimulationError):
         supply_current.levels((CASES / "supply_state_truncated.log").read_text())
@@ -226,8 +281,8 @@ def test_truncated_record_fails():
 
 # currents
 
-def currents(modulator="supply_modulator.log", logic="supply_state_hold.log"):
-    return supply_current.currents((CASES / modulator).read_text(), (CASES / logic).read_text())
+def currents(modulator="supply_modulator.log", logic="supply_state_hold.log", search="supply_search_running.log"):
+    return supply_current.currents(*((CASES / name).read_text() for name in (modulator, logic, search)))
 
 
 def test_currents_add_both_supplies():
@@ -238,9 +293,20 @@ def test_currents_add_both_supplies():
     assert figures["iref_ua"] == pytest.approx(30.0)
 
 
-def test_currents_with_the_records_swapped_fail():
+def test_search_current_adds_to_the_modulator():
+    figures = currents()
+    assert figures["logic_search_ua"] == pytest.approx(125.8)
+    assert figures["idd_search_ua"] == pytest.approx(636.8)
+
+
+@pytest.mark.parametrize("order", [
+    ("supply_state_hold.log", "supply_modulator.log", "supply_search_running.log"),
+    ("supply_modulator.log", "supply_search_running.log", "supply_state_hold.log"),
+    ("supply_search_running.log", "supply_state_hold.log", "supply_modulator.log"),
+])
+def test_currents_with_the_records_swapped_fail(order):
     with pytest.raises(ngspice.SimulationError):
-        currents("supply_state_hold.log", "supply_modulator.log")
+        currents(*order)
 
 
 def test_currents_missing_source_fails():
@@ -248,10 +314,23 @@ def test_currents_missing_source_fails():
         currents(logic="supply_state_truncated.log")
 
 
+def test_currents_missing_search_fails():
+    with pytest.raises(ngspice.SimulationError, match="search_avg"):
+        currents(search="supply_state_truncated.log")
+
+
 def test_current_into_a_source_fails():
     text = (CASES / "supply_state_hold.log").read_text().replace("-2.00000e-06", "2.00000e-06")
     with pytest.raises(supply_current.SupplyError, match="logic_ua"):
-        supply_current.currents((CASES / "supply_modulator.log").read_text(), text)
+        supply_current.currents((CASES / "supply_modulator.log").read_text(), text,
+                                (CASES / "supply_search_running.log").read_text())
+
+
+def test_search_current_into_the_source_fails():
+    text = (CASES / "supply_search_running.log").read_text().replace("-1.25800e-04", "1.25800e-04")
+    with pytest.raises(supply_current.SupplyError, match="logic_search_ua"):
+        supply_current.currents((CASES / "supply_modulator.log").read_text(),
+                                (CASES / "supply_state_hold.log").read_text(), text)
 
 
 def test_bench_wires_every_logic_port(kit):
