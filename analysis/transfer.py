@@ -29,7 +29,8 @@ def settle_shift_pct(first, later):
     return 100.0 * (normalised_output(later) - normalised_output(first))
 
 
-def worst_shift(shifts):
-    if len(shifts) == 0:
-        raise ValueError("no settle check was run")
-    return max(shifts, key=abs)
+def largest(figures):
+    """The figure of largest magnitude, with its sign."""
+    if len(figures) == 0:
+        raise ValueError("no figure was measured")
+    return max(figures, key=abs)

@@ -24,6 +24,7 @@ REQUIRED = {
     "quantizer_recovery": ["resolve_ns", "saturation_margin_mv"],
     "trim_dac": ["step_min_mv", "step_max_mv"],
     "dc_transfer": ["offset_pct", "gain"],
+    "dump_check": ["dump_faults"],
 }
 
 # the whole modulator runs only where the charge window and the passives pull the gain furthest apart

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 python=${PYTHON:-python3}
 config=${CONFIG:-signoff/mauve_delta.toml}
 folder=build/crossings
-benches="cal_short cap_dac quantizer_recovery trim_dac"
+benches="cal_short cap_dac quantizer_recovery trim_dac dump_check"
 whole="ss_1v26_0c_rc_low,ff_1v44_70c_rc_high"
 
 mkdir -p "$folder"

@@ -21,17 +21,19 @@ def trim_sources(code, vdd):
     return lines
 
 
-def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_short=0, save_from=0):
-    """A batch deck that runs the modulator at a DC input and writes dout on a grid of PERIOD/SAMPLE_STEPS."""
+def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_short=0, save_from=0, start=0.0):
+    """A batch deck that runs the modulator at a DC input and writes dout on a grid of PERIOD/SAMPLE_STEPS.
+
+    start delays the first rising clock edge, and the run with it."""
     step = PERIOD / SAMPLE_STEPS
     lines = [
         f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        *testbench(vdd, vref, vicm, vdiff, code, cal_short),
+        *testbench(vdd, vref, vicm, vdiff, code, cal_short, start),
         ".control",
         "save v(dout)",
-        f"tran {step} {cycles * PERIOD} {save_from * PERIOD}",
+        f"tran {step} {cycles * PERIOD + start} {save_from * PERIOD + start}",
         "linearize v(dout)",
         "wrdata dout.txt v(dout)",
         ".endc",
@@ -40,12 +42,12 @@ def deck(title, header, netlist, vdd, vref, vicm, vdiff, cycles, code=64, cal_sh
     return "\n".join(lines) + "\n"
 
 
-def clock_source(vdd):
-    return [f"vclock clk_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
+def clock_source(vdd, start=0.0):
+    return [f"vclock clk_source 0 pulse(0 {vdd} {start:g} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
             "rclock clk_source clk 50"]
 
 
-def testbench(vdd, vref, vicm, vdiff, code=64, cal_short=0):
+def testbench(vdd, vref, vicm, vdiff, code=64, cal_short=0, start=0.0):
     """The modulator with its sources, through the 1 kOhm input resistors and the 50 Ohm clock driver."""
     return [
         *top_level(),
@@ -56,7 +58,7 @@ def testbench(vdd, vref, vicm, vdiff, code=64, cal_short=0):
         f"vinn inn_source 0 {vicm - vdiff / 2}",
         "rsourcep inp_source inp 1k",
         "rsourcen inn_source inn 1k",
-        *clock_source(vdd),
+        *clock_source(vdd, start),
         f"vcal cal_short 0 {vdd if cal_short else 0}",
         *trim_sources(code, vdd),
         "xdut vdd 0 vref inp inn clk trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal_short bit dout mauve_delta",
@@ -80,8 +82,8 @@ def initial_lines():
     return [".ic " + " ".join(f"v({node})={volts}" for node, volts in nodes.items())]
 
 
-def dout_bits(path, first_cycle, cycles, vdd):
+def dout_bits(path, first_cycle, cycles, vdd, start=0.0):
     """dout sampled mid-period, so cycle k reads the bit retimed at its rising edge."""
     times, (volts,) = read_columns(path, 1)
-    instants = (first_cycle + np.arange(cycles)) * PERIOD + PERIOD / 2
+    instants = (first_cycle + np.arange(cycles)) * PERIOD + PERIOD / 2 + start
     return sample_bits(times, volts, instants, vdd)

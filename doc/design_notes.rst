@@ -36,7 +36,7 @@ With the input pair under the cross-coupled PMOS devices, the internal nodes ros
 Deadline latch too slow
 -----------------------
 
-bit settled 0.35 to 0.47 ns after the deadline at ss, after the dump window had opened, which risked a glitch on the wrong side's dump. The slave now opens directly on clk through its PMOS half, dump_n is taken from the slave's internal node, and bit has its own buffer.
+bit settled 0.35 to 0.47 ns after the deadline at ss, after the dump window had opened, which risked a glitch on the wrong side's dump. The slave now opens directly on clk through its PMOS halves and bit has its own buffer. The dump gates later moved to the master's buffers (Packets lost after late decisions).
 
 SR latch glitch on small inputs
 -------------------------------
@@ -116,7 +116,7 @@ A stub of outp crossed the strobe_b track, which gave outp 2.26 fF to strobe_b a
 Output wiring of the drawn latch
 --------------------------------
 
-Supply shields and neighbouring pair tracks put about 17 fF of wiring on each StrongARM output and doubled the decision time. The shields were removed, empty tracks separate the pair, and the two SR halves sit on either side of the core, which brings each output to about 10 fF. The SR devices (PMOS 1 to 4 um, NMOS 0.42 to 0.84 um), the master transmission gate (0.42 to 1.5 um), the m_out inverter (3/1.5 um) and the slave transmission gate (3 um) were enlarged for the drawn wiring, because bit otherwise settled after the dump window opened at ss once the strobe moved later.
+Supply shields and neighbouring pair tracks put about 17 fF of wiring on each StrongARM output and doubled the decision time. The shields were removed, empty tracks separate the pair, and the two SR halves sit on either side of the core, which brings each output to about 10 fF. The SR devices (PMOS 1 to 4 um, NMOS 0.42 to 0.84 um) were enlarged for the drawn wiring, because bit otherwise settled after the dump window opened at ss once the strobe moved later.
 
 Latch offset in the drawn layout
 --------------------------------
@@ -185,6 +185,15 @@ Offset at zero input at ss
 --------------------------
 
 With the extracted latch and preamplifier and the schematic trim DAC, the DC transfer at ss read +0.039 of full scale at zero input, 3.91% against the 3% row, while tt and ff read 0 and 0.0078 (dc_transfer, sign-off run, extracted latch and preamplifier). The quantizer's static trip point at ss was −0.07 mV at code 63 (trip_sweep, ss, extracted), so the offset did not come from the trip point. A zero-input copy of the dc_transfer deck at ss, run outside signoff with B recorded at each strobe, showed decisions of both signs over a 0.05 mV band of B near −0.3 mV, so the quantizer had a hysteresis there. The drain nodes of the schematic trim DAC, which carry the unit drains' junctions, kept the charge described in the previous entry, and in an idle pattern near one half that hysteresis moved the bitstream mean. With the longer trim switches and the extracted trim DAC, the same run put every 0 at B below −0.301 mV and every 1 above −0.297 mV, and the DC transfer reads 0, 0 and 0.0078 of full scale at zero input at tt, ss and ff (dc_transfer, signoff sim, extracted latch, preamplifier and trim DAC).
+
+Packets lost after late decisions
+---------------------------------
+
+At ss, 0 C a decision that reached the SR latch just before the deadline could leave both dump gates low through the whole window while bit then settled to the new value, so the count held a packet that the DAC never delivered. The master of the deadline latch took q through a transmission gate into two standard inverters with 0.42 um feedback devices. At 1.26 V and 0 C standard devices barely conduct near mid-supply, so m_in lagged q by about 0.3 ns, and a master caught near its switching point stayed there for nanoseconds. Two cross-coupled standard inverters of 1 and 2 um with 10 fF a node took 2.4 ns to grow a 10 mV split to 100 mV, and low-threshold ones 0.17 ns (a deck of the pair alone at ss, 0 C, 1.26 V, run outside signoff). The dump_check bench, which follows slow decisions near the trip point with small ones of either sign, found three wrong windows at ss, 0 C and none at 70 C on that latch (the bench's deck run outside signoff, extracted core). One was a decision of +0.05 mV about the trip point that bit reported as 1 while neither side was dumped, and two dumped the p side for under 80% of the window. The DC transfer at zero input read 0.00% FS with the first clock edge at 0 ns and +3.12% FS with it at 1 ns (dc_transfer at ss, signoff sim, extracted core). dump_p was also taken through one more inverter than dump_n, so after a change to 1 the p side opened about 0.16 ns into the window.
+
+The master is now a cross-coupled low-threshold pair, written while clk is high by low-threshold NMOS stacks from q and qb, and left to regenerate from the deadline on. A buffer on each side keeps the slave and the dump gates off the pair. The dump gates take the buffers directly, and the slave, driven on both sides, only holds bit through the period. The attempts were run on the latch alone at ss, 0 C, with its input swept ±3% about the amplitude whose decision just lands at the deadline (decks run outside signoff, schematic with the drawn wiring of the previous latch as capacitors to ground). Clocked inverters in place of the transmission gates still left the master near mid-supply for over 1 ns. A low-threshold master behind transmission gates resolved late, because the open slave loaded it. A written pair with the dump gates behind the slave dumped both sides while the slave followed late. With the gates on the buffers no window of the sweep was wrong. The first drawn version had 2 um standard write stacks, which needed about 0.7 ns to overpower the pair, and the drawn core sets its SR outputs only 0.7 to 0.8 ns before the deadline at ss, so latch_decision failed at ss. The stacks are now 3 um low-threshold devices, and latch_decision is met at tt, ss and ff (signoff run of signoff/latch.toml).
+
+With the drawn latch, dump_check finds no wrong window at ss, 0 and 70 C, and recovery is 4.10 and 3.04 ns (signoff sim at ss, extracted core). The same sweep of the drawn latch alone still finds partial dumps, and one dump of both sides, in 6 of its 48 windows, all where q crosses half the supply within a few picoseconds of the instant that leaves the pair balanced (latch alone at ss, 0 C, extracted, outside signoff). That window is the latch's remaining metastability. The previous latch failed over the whole ±3% sweep.
 
 Sign-off run time
 -----------------

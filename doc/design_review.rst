@@ -152,3 +152,8 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - supply_current_search
      - clkbuf_4 tree without balancing loads, decision registers on their own clock gate.
      - supply_current, idd_search_ua at tt.
+   * - 29
+     - At ss, 0 C a late decision left the standard-threshold master near mid-supply through the dump window, so bit counted packets never dumped, +3.12% FS from one start.
+     - dc_offset at ss
+     - Low-threshold written master, dump gates on its buffers.
+     - dump_check at ss, 0 and 70 C; dc_transfer from two starts.

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import Channel, Drawing, Row, Strip, check_stubs, riser  # noqa: E402
+from devices import Channel, Drawing, Row, Strip, check_stubs, riser, snap  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "latch.gds"
@@ -23,14 +23,6 @@ P_STRIPS = [
     Strip("pfet_01v8", 2, 0.15, ["mid_n", "inp", "inp", "mid_n"], ["mid_n", "mid_n", "outn", "mid_n", "mid_n"]),
     Strip("pfet_01v8", 2, 0.15, ["strobe_b", "strobe_b"], ["vdd", "tail", "vdd"]),
     Strip("pfet_01v8", 4, 0.15, ["qb", "outn"], ["q", "srp1", "vdd"], bare={"srp1"}),
-    Strip("pfet_01v8", 1.5, 0.15, ["ck_b"], ["q", "m_in"]),
-    Strip("pfet_01v8", 0.42, 0.15, ["clk", "m_out", "s_out", "ck_b"], ["m_in", "m_fb", "vdd", "s_fb", "s_in"]),
-    Strip("pfet_01v8", 1.5, 0.15, ["clk", "m_in", "m_in", "clk"], ["s_in", "m_out", "vdd", "m_out", "s_in"]),
-    Strip("pfet_01v8", 2, 0.15, ["s_in", "clk"], ["bit", "vdd", "ck_b"]),
-    Strip("pfet_01v8", 1, 0.15, ["s_in", "s_in", "window", "window", "s_out"],
-          ["s_out", "vdd", "dn_b", "vdd", "dp_b", "vdd"]),
-    Strip("pfet_01v8", 2, 0.15, ["dn_b", "dn_b", "dn_b", "dp_b", "dp_b", "dp_b"],
-          ["dump_n", "vdd", "dump_n", "vdd", "dump_p", "vdd", "dump_p"]),
 ]
 CORE = 4
 
@@ -45,54 +37,83 @@ N_STRIPS = [
                         ["vss", "vss", "outp", "vss", "outn", "vss", "vss"])),
     ("center", 5, Strip("nfet_01v8", 0.5, 0.15, ["strobe_b"], ["vss", "outn"])),
     ("center", 7, Strip("nfet_01v8", 0.84, 0.15, ["outn", "qb.right"], ["vss", "q", "vss"])),
-    ("left", 8, Strip("nfet_01v8", 1.5, 0.15, ["clk"], ["q", "m_in"])),
-    ("left", 9, Strip("nfet_01v8", 0.42, 0.15, ["ck_b", "m_out", "s_out", "clk"], ["m_in", "m_fb", "vss", "s_fb", "s_in"])),
-    ("left", 10, Strip("nfet_01v8", 1.5, 0.15, ["m_in", "ck_b", "ck_b"], ["vss", "m_out", "s_in", "m_out"])),
-    ("left", 11, Strip("nfet_01v8", 1, 0.15, ["s_in", "clk"], ["bit", "vss", "ck_b"])),
-    ("left", 12, Strip("nfet_01v8", 0.5, 0.15, ["s_in"], ["s_out", "vss"])),
-    ("left", 12, Strip("nfet_01v8", 1.5, 0.15, ["s_in", "window", "window", "s_out"],
-                       ["dn_b", "dn_s", "vss", "dp_s", "dp_b"], bare={"dp_s", "dn_s"})),
-    ("left", 13, Strip("nfet_01v8", 2, 0.15, ["dn_b", "dp_b"], ["dump_n", "vss", "dump_p"])),
+]
+
+# deadline latch, right of the core, in columns of a pmos strip over an nmos strip, each centred in its column
+# the master is mirrored about the middle of its low-threshold pair, with mp, drv_n and the qb write on the left
+# drv_n and drv_p leave the master 4.6 um apart, and the slave switches and nand gates that they drive sit 4.6 um
+# apart as well, so the two are of one length
+COLUMNS = [
+    (None, Strip("nfet_01v8_lvt", 3, 0.15, ["clk", "qb.right"], ["vss", "mw_p", "mp"], bare={"mw_p"})),
+    (Strip("pfet_01v8", 2, 0.15, ["mp"], ["drv_n", "vdd"]),
+     Strip("nfet_01v8", 1, 0.15, ["mp"], ["drv_n.buffer", "vss"])),
+    (Strip("pfet_01v8_lvt", 3, 0.35, ["mn", "mp"], ["mp", "vdd", "mn"]),
+     Strip("nfet_01v8_lvt", 2, 0.15, ["mn", "mp"], ["mp", "vss", "mn"])),
+    (Strip("pfet_01v8", 2, 0.15, ["mn"], ["vdd", "drv_p"]),
+     Strip("nfet_01v8", 1, 0.15, ["mn"], ["vss", "drv_p.buffer"])),
+    (None, Strip("nfet_01v8_lvt", 3, 0.15, ["q", "clk"], ["mn", "mw_n", "vss"], bare={"mw_n"})),
+    (Strip("pfet_01v8", 2, 0.15, ["s_in"], ["bit", "vdd"]), Strip("nfet_01v8", 1, 0.15, ["s_in"], ["bit", "vss"])),
+    (Strip("pfet_01v8", 1.5, 0.15, ["clk", "clk"], ["s_in", "drv_n", "s_in"]),
+     Strip("nfet_01v8", 1.5, 0.15, ["ck_b", "ck_b"], ["s_in", "drv_n", "s_in"])),
+    (Strip("pfet_01v8", 0.42, 0.15, ["s_out", "s_in"], ["s_in", "vdd", "s_out"]),
+     Strip("nfet_01v8", 0.42, 0.15, ["s_out", "s_in"], ["s_in", "vss", "s_out"])),
+    (Strip("pfet_01v8", 1.5, 0.15, ["clk", "clk"], ["s_out", "drv_p", "s_out"]),
+     Strip("nfet_01v8", 1.5, 0.15, ["ck_b", "ck_b"], ["s_out", "drv_p", "s_out"])),
+    (Strip("pfet_01v8", 1, 0.15, ["drv_n", "window"], ["vdd", "dn_b", "vdd"]),
+     Strip("nfet_01v8", 1.5, 0.15, ["drv_n", "window"], ["dn_b", "dn_s", "vss"], bare={"dn_s"})),
+    (Strip("pfet_01v8", 3, 0.15, ["dn_b", "dn_b"], ["dump_n", "vdd", "dump_n"]),
+     Strip("nfet_01v8", 2, 0.15, ["dn_b"], ["dump_n", "vss"])),
+    (Strip("pfet_01v8", 1, 0.15, ["drv_p", "window"], ["vdd", "dp_b", "vdd"]),
+     Strip("nfet_01v8", 1.5, 0.15, ["drv_p", "window"], ["dp_b", "dp_s", "vss"], bare={"dp_s"})),
+    (Strip("pfet_01v8", 3, 0.15, ["dp_b", "dp_b"], ["dump_p", "vdd", "dump_p"]),
+     Strip("nfet_01v8", 2, 0.15, ["dp_b"], ["dump_p", "vss"])),
+    (Strip("pfet_01v8", 2, 0.15, ["clk", "clk"], ["ck_b", "vdd", "ck_b"]),
+     Strip("nfet_01v8", 1, 0.15, ["clk", "clk"], ["ck_b", "vss", "ck_b"])),
 ]
 
 # tracks, nearest the row first; nets in one list share a track
 # outp and outn run on mirrored spans with an empty track on each side, and no stub of theirs crosses strobe_b,
 # whose falling edge would otherwise kick one output more than the other at the start of a decision
+# each pair of the deadline latch takes a near and a far track in the one channel and the reverse in the other,
+# which gives its two nets stubs and risers of one length
 P_TRACKS = [
-    ["strobe", "tail", "ck_b", "dn_b"],
-    ["mid_p", "mid_n", "m_in", "bit", "window", "dump_n", "dump_p"],
-    ["inn", "inp", "clk", "dp_b"],
-    ["m_fb", "s_fb"],
-    ["outn", "m_out"],
-    ["s_out"],
-    ["outp"],
-    ["s_in"],
+    ["strobe", "tail", "mp", "s_out", "dn_b", "dp_b", "ck_b"],
+    ["mid_p", "mid_n", "mn", "s_in", "window"],
+    ["inn", "inp", "clk"],
+    [],
+    ["outn", "drv_p"],
+    ["bit"],
+    ["outp", "drv_n"],
+    ["dump_n", "dump_p"],
     ["q"],
     ["qb"],
     ["strobe_b"],
 ]
 N_TRACKS = [
-    ["strobe", "clk", "dn_b", "dump_p"],
-    ["outp", "m_in", "bit", "window", "dump_n"],
-    ["ck_b"],
-    ["outn", "m_fb", "s_fb", "dp_b"],
-    ["m_out"],
-    ["qb", "qb.right", "s_out"],
-    ["q.left", "q", "s_in"],
+    ["strobe", "mn", "s_in", "dn_b", "dp_b"],
+    ["outp", "mp", "s_out", "window"],
+    ["bit", "ck_b"],
+    ["outn", "drv_n.buffer", "drv_n", "dump_n", "dump_p"],
+    ["clk"],
+    ["qb", "qb.right", "drv_p.buffer", "drv_p"],
+    ["q.left", "q"],
     ["strobe_b"],
 ]
 PAIR = ("outp", "outn")
 
 # met3 risers between the two channels, those of q and qb mirrored about the middle of the core
+# drv_n and drv_p rise beside their buffers and again at the slave, so that each crosses the master only once, in
+# the pmos channel, far from the tracks of mp and mn
 RISERS = {
-    "strobe": 0.57, "qb": 1.3, "q.left": 2.0, "qb.right": 23.5, "q": 24.2, "strobe_b": 25.0, "m_in": 25.7,
-    "m_fb": 26.8, "clk": 27.5, "ck_b": 28.2, "s_fb": 28.9, "m_out": 29.6, "s_out": 30.3, "s_in": 31.0, "bit": 33.95,
-    "dn_b": 38.0, "window": 39.0, "dp_b": 41.1, "dump_n": 41.8, "dump_p": 43.4,
+    "strobe": 0.57, "qb": 1.3, "q.left": 2.0, "qb.right": 23.5, "q": 24.2, "strobe_b": 25.0,
+    "drv_n.buffer": 26.2, "mp": 28.1, "mn": 30.1, "drv_p.buffer": 32.0, "bit": 34.3, "drv_n": 36.6, "s_in": 37.45,
+    "s_out": 40.35, "drv_p": 41.2, "dn_b": 43.5, "dump_n": 45.375, "window": 46.65, "dp_b": 48.1,
+    "dump_p": 49.975, "ck_b": 51.85, "clk": 52.7,
 }
 PAIR_RISER = 0.85
 
 PORTS = ["inp", "inn", "strobe", "clk", "window", "bit", "dump_p", "dump_n"]
-PROBES = ["q", "qb", "outp", "outn"]
+PROBES = ["q", "qb", "outp", "outn", "mp", "mn", "drv_p", "drv_n"]
 GAP = 0.3
 TRACK_CLEARANCE = 0.9
 
@@ -103,7 +124,7 @@ def place_rows(drawing, p_row, n_row):
     for strip in P_STRIPS:
         p_left.append(x)
         x = p_row.place(drawing, strip, x) + GAP
-    right = x - GAP
+    p_end = x
     x = 0.0
     for anchor, index, strip in N_STRIPS:
         if anchor == "center":
@@ -114,7 +135,14 @@ def place_rows(drawing, p_row, n_row):
         else:
             start = max(x, p_left[index])
         x = n_row.place(drawing, strip, start) + GAP
-    return max(right, x - GAP), p_left[CORE] + P_STRIPS[CORE].width / 2
+    x = max(x, p_end)
+    for column in COLUMNS:
+        width = max(strip.width for strip in column if strip)
+        for row, strip in zip((p_row, n_row), column):
+            if strip:
+                row.place(drawing, strip, snap(x + (width - strip.width) / 2))
+        x += width + GAP
+    return x - GAP, p_left[CORE] + P_STRIPS[CORE].width / 2
 
 
 def mirror(channel, middle):

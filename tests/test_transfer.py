@@ -46,8 +46,9 @@ def test_settle_shift_sign():
     assert transfer.settle_shift_pct(bits_with_mean(128), bits_with_mean(132)) == pytest.approx(100 * 8 / 256)
 
 
-def test_worst_shift_either_order():
-    assert transfer.worst_shift([0.5, -2.0, 1.0]) == -2.0
-    assert transfer.worst_shift([-2.0, 0.5, 3.0]) == 3.0
+def test_largest_either_order():
+    assert transfer.largest([0.5, -2.0, 1.0]) == -2.0
+    assert transfer.largest([-2.0, 0.5, 3.0]) == 3.0
+    assert transfer.largest([3.0, -2.0]) == 3.0
     with pytest.raises(ValueError):
-        transfer.worst_shift([])
+        transfer.largest([])
