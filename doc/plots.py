@@ -31,7 +31,7 @@ CAL_LIMIT_MV = 2.5
 TRIP_SPAN_V = 0.02525
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
-TRANSISTOR_LINE = re.compile(rf"^\* ({NUMBER}) V: output ({NUMBER})(?:, later window {NUMBER})?$")
+TRANSISTOR_LINE = re.compile(rf"^\* ({NUMBER}) V, first edge at ({NUMBER}) ns: output ({NUMBER})(?:, later window {NUMBER})?$")
 MODEL_LINE = re.compile(rf"^\* model ({NUMBER}) V: output ({NUMBER})$")
 RAW_OFFSET_LINE = re.compile(rf"^raw_offset_mv = ({NUMBER})$")
 SAMPLE_FOLDER = re.compile(r"^([a-z]+)_sample_(\d+)$")
@@ -72,19 +72,25 @@ def tone_sndr_db(bits):
 
 
 def read_transfer(path):
-    """Transistor and model points of a dc_transfer log, each a dict of input volts to normalised output."""
+    """Transistor and model points of a dc_transfer log, each a dict of input volts to normalised output.
+
+    The transistor points are those of the first clock edge at 0 ns; a level's later starts are left out."""
     transistor, model = {}, {}
     for number, line in enumerate(need_file(path).read_text().splitlines(), 1):
         if not line.startswith("*"):
             continue
         found = MODEL_LINE.match(line)
         points = model
-        if not found:
+        if found:
+            level, output = float(found.group(1)), float(found.group(2))
+        else:
             found = TRANSISTOR_LINE.match(line)
             points = transistor
-        if not found:
-            raise PlotError(f"{path}:{number}: unreadable transfer line {line!r}")
-        level, output = float(found.group(1)), float(found.group(2))
+            if not found:
+                raise PlotError(f"{path}:{number}: unreadable transfer line {line!r}")
+            level, output = float(found.group(1)), float(found.group(3))
+            if float(found.group(2)) != 0.0:
+                continue
         if level in points:
             raise PlotError(f"{path}:{number}: input {level:+.3f} V appears twice")
         points[level] = output
