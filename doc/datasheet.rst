@@ -133,7 +133,7 @@ The preamplifier reset starts at the deadline and is released only after p2 has 
 Calibration
 -----------
 
-The search runs once after every release of rst_n. cal_short is held high from reset to the end of the search, so the loop sees only the residual of the input that the short lets through (at most 0.5 mV, see Calibration short) and the loop common mode settles before the first count. The logic then binary-searches the 7-bit code from trim[6] down to trim[0]. Each step sets the bit under test on top of the bits already decided, and the first trial code is 64. It waits 64 clocks for the loop to settle and counts the ones of dout over the next 4096 clocks. A count above 2048 means that the code is too high, and the bit is cleared again. Of the seven codes counted, the logic keeps the one whose count lies nearest 2048, drives it on trim, lowers cal_short and raises done. It then gates its own clock, and trim stays constant until the next reset. The reset synchroniser runs on the gated clock as well, so after the search only the clock gate's input toggles.
+The search runs once after every release of rst_n. cal_short is held high from reset to the end of the search, so the loop sees only the residual of the input that the short lets through (at most 0.5 mV, see Calibration short) and the loop common mode settles before the first count. The logic then binary-searches the 7-bit code from trim[6] down to trim[0]. Each step sets the bit under test on top of the bits already decided, and the first trial code is 64. It waits 64 clocks for the loop to settle and counts the ones of dout over the next 4096 clocks. A count above 2048 means that the code is too high, and the bit is cleared again. Of the seven codes counted, the logic keeps the one whose count lies nearest 2048, drives it on trim, lowers cal_short and raises done. It then gates its own clock, and trim stays constant until the next reset. The reset synchroniser runs on the gated clock as well, so after the search only the clock gate's input toggles. During the search a second clock gate passes edges to the registers of the distance, the comparison and the decision only in the last four clocks of each step, and the clock tree is built of sky130_fd_sc_hd__clkbuf_4 without balancing loads, which keeps the logic's current while it counts low.
 
 .. list-table::
    :header-rows: 1
@@ -182,18 +182,18 @@ With a 0.2 mV step, the offset left after calibration is expected near 0.2 mV, a
      - logic_flow
    * - Worst setup slack at the slow and fast corners, 5% derate (ns)
      - at least 0
-     - 0.70 (slow 0.70, fast 4.57)
+     - 1.11 (slow 1.11, fast 4.59)
      - logic_flow
    * - Worst hold slack at the slow and fast corners, 5% derate (ns)
      - at least 0
-     - 0.24 (slow 1.00, fast 0.24)
+     - 0.18 (slow 0.43, fast 0.18)
      - logic_flow
 
 These rows run at one corner, because an RTL simulation bears on no process corner and the flow times its own slow and fast Liberty corners. The offset after calibration and the clocks to done of every mismatch sample are in the results below.
 
 .. image:: calibrated_offset.png
 
-The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit. Every sample at every corner ends within −0.86 and +1.53 mV, at zero input and with ±0.5 V applied through the short, after 29,164 clocks. The model's two sides carry each sample's own loop filter values, so these offsets contain the loop filter's mismatch. With the short closed, that mismatch drives up to 1.90 mV of input-referred offset in the worst sample (calibration.short_offset_mv), which the search trims in, and the part that the open loop sees differently stays after calibration.
+The plot gives the before-trim offset of every mismatch sample at the quantizer input (calibration, extracted core) beside the offset after calibration at the modulator input (calibration, model with the logic, one point a sample and input case), with the ±2.5 mV limit. Every sample at every corner ends within −0.79 and +1.46 mV, at zero input and with ±0.5 V applied through the short, after 29,164 clocks. The model's two sides carry each sample's own loop filter values, so these offsets contain the loop filter's mismatch. With the short closed, that mismatch drives up to 1.90 mV of input-referred offset in the worst sample (calibration.short_offset_mv), which the search trims in, and the part that the open loop sees differently stays after calibration.
 
 Results
 -------
@@ -216,7 +216,7 @@ Results
    * - Gain between ±0.5 FS over nominal
      - 0.75 to 1.25
      - 0.992
-     - 0.969
+     - 0.977
      - 1.078
      - dc_transfer, extracted core
    * - Shift of the output at +0.25 V over a later 256-cycle window (% FS)
@@ -228,50 +228,50 @@ Results
    * - Model DC transfer against the transistors', largest difference (% FS)
      - at most 2.5
      - 0.78
-     - 1.56
-     - 0.00
+     - 0.78
+     - 0.78
      - dc_transfer, model and extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, 2048 samples (dB)
      - at least 60
-     - 63.20
+     - 68.41
      - not run
      - not run
      - tone, extracted core
    * - Latest decision after the strobe while converting (ns)
      - at most 7 (stretch)
-     - 2.29
+     - 6.29
      - not run
      - not run
      - tone, extracted core
    * - SNDR, −6 dBFS tone in 500 kHz, with noise (dB)
      - at least 60
-     - 57.75, not met
-     - 57.17, not met
-     - 56.90, not met
+     - 59.03, not met
+     - 57.18, not met
+     - 55.39, not met
      - sndr, model
    * - Stretch SNDR, the same run (dB)
      - at least 66 (stretch)
-     - 57.75, not met
-     - 57.17, not met
-     - 56.90, not met
+     - 59.03, not met
+     - 57.18, not met
+     - 55.39, not met
      - sndr, model
    * - SNDR of the model without noise, the same tone and record (dB, project row sqnr)
      - at least 60
-     - 65.21
-     - 62.04
-     - 62.19
+     - 65.56
+     - 62.26
+     - 62.55
      - sndr, model
    * - Model's loop filter and DAC replaying the transistor tone's bits, in-band rms difference at B (uV, project row model_replay)
      - at most 10
-     - 106.4, not met
+     - 95.9, not met
      - not run
      - not run
      - tone, model and extracted core
    * - Offset after calibration, every mismatch sample (mV)
      - within ±2.5
-     - −0.79 to +1.22
-     - −0.86 to +1.53
-     - −0.73 to +1.16
+     - −0.73 to +1.28
+     - −0.73 to +1.34
+     - −0.79 to +1.46
      - calibration, model with the logic
    * - Clocks from the release of reset to done, every mismatch sample
      - at most 30,000
@@ -281,7 +281,13 @@ Results
      - calibration, model with the logic
    * - Supply current while converting, logic included (uA)
      - at most 600
-     - 512.3 (modulator 510.8, logic 1.48)
+     - 516.6 (modulator 515.1, logic 1.48)
+     - not run
+     - not run
+     - supply_current, extracted core, and the routed logic on the kit's cell SPICE
+   * - Supply current while the calibration search counts, logic included (uA)
+     - at most 600
+     - 572.3 (modulator 515.1, logic 57.1)
      - not run
      - not run
      - supply_current, extracted core, and the routed logic on the kit's cell SPICE
@@ -292,13 +298,13 @@ Results
      - 64.6
      - loop_noise, schematic
 
-The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128 at −0.25, 0 and +0.25 V. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B once moved the mean by 0.039 of full scale at ss. The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The model runs the same inputs at the same corner, with the parameters of that corner.
+The DC transfer starts from an .ic at the settled common mode and counts 256 cycles after 128 at −0.25, 0 and +0.25 V. Zero input also runs from a first clock edge 1 ns later, because the idle pattern that the loop falls into depends on its start, and the offset row takes the worse of the two starts. The offset at zero input depends on the quantizer having no memory from one decision to the next, because in the idle pattern near one half about 0.05 mV of hysteresis at B once moved the mean by 0.039 of full scale at ss. The shift over a later window is the change of the output at +0.25 V between that count and the next 256 cycles, a few counts at most, so the count had settled. The model runs the same inputs at the same corner, with the parameters of that corner.
 
-The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. The supply current is the sum of two transients at tt (supply_current, signoff sim on this tree). The modulator converts a 0.1 V input for 3 us and draws 510.8 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone for four clock periods in its calibrated state, with its clock gated and dout toggling every period, and draws 1.48 uA. It is not simulated inside the modulator's transient, because its 6,450 transistors would make that run many times longer.
+The tone run is at tt alone, and SNDR at every corner is judged on the model with noise. The tone run carries no device noise, so its SNDR is quantization noise, distortion and solver error. The same deck of the first circuit gave 2.2 dB less at a tenfold tighter tolerance. Each supply figure is the sum of the modulator's transient and one of the logic at tt (supply_current). The modulator converts a 0.1 V input for 3 us and draws 515.1 uA, averaged over the last 2 us, excluding the reference current of 27.0 uA. The routed calibration logic, read from the flow's CDL as instances of the kit's cell SPICE, is simulated alone from two register states, with dout toggling every period. In its calibrated state with its clock gated it draws 1.48 uA over four periods. In the counting phase of the search's first step (trim 64, cal_short high, the counters at 500 and the timer 1,000 clocks into the step) it draws 57.1 uA over ten periods, and the search lasts 0.46 ms after each reset. It is not simulated inside the modulator's transient, because its 6,134 transistors would make that run many times longer.
 
-The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.0 to 65.2 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 4.3 to 6.8 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB. A redesign with packets that track over the corners, a faster first integrator and a quieter quantizer reached 62.1 to 62.6 dB on the model, but its transistors miss the DC rows at ss, so it is not in this release. The design notes record both. The model's loop filter and DAC, replaying the transistor tone's bits from its A and B, differ from the transistors by 106.4 uV in band at B over the tone's 2048 counted cycles, against 10 uV, and the project row stands open in signoff/pending. The model's own noiseless tone on the same stimulus gave 64.50 dB beside the transistors' 63.20 dB, and gates nothing. The DC transfer agrees within 1.56% FS at every corner.
+The model misses the 60 dB row at every corner. Its noiseless SQNR is 62.3 to 65.6 dB, and the comparator noise at B (77 to 101 uV, against the 45 uV budget) costs 5.1 to 7.2 dB, because noise at B reaches the input through the inverse of the input-to-B transfer and also lowers the quantizer's effective gain. Three retunes of the loop filter and DAC on the model left ss, the worst corner, at or below 57.1 dB. A redesign with packets that track over the corners, a faster first integrator and a quieter quantizer reached 62.1 to 62.6 dB on the model, but its transistors miss the DC rows at ss, so it is not in this release. The design notes record both. The model's loop filter and DAC, replaying the transistor tone's bits from its A and B, differ from the transistors by 95.9 uV in band at B over the tone's 2048 counted cycles, against 10 uV, and the project row stands open in signoff/pending. The model's own noiseless tone on the same stimulus gave 64.49 dB beside the transistors' 68.41 dB, and gates nothing. The DC transfer agrees within 0.78% FS at every corner.
 
-Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25, and the DAC1 packet reaches 0.99821 of Cd1·(V_L + V_A) by the end of the window against 0.999 (dc_transfer and cap_dac, make crossings, latch and preamplifier extracted). The charge window follows transistor speed while Rin and Cd1 follow the passives. Both stand open in signoff/pending. No retune of the loop filter and DAC that the model tried meets the sndr row, so the loop is as first designed.
+Two figures miss at the crossing of slow transistors with low resistors and capacitors (1.26 V, 0 C), which lies outside the three corners. The gain is 1.273 against 1.25 (dc_transfer, make crossings, first drawn latch), and the DAC1 packet reaches 0.99774 of Cd1·(V_L + V_A) by the end of the window against 0.999 (cap_dac at the crossing, extracted core). The charge window follows transistor speed while Rin and Cd1 follow the passives. At the two fast, 70 C crossings the 0.5 mV decision after an opposite 50 mV one comes out wrong, with the first drawn latch as well (quantizer_recovery at the crossings, extracted core), and the specification judges that row at ss, where it is met. All three stand open in signoff/pending. No retune of the loop filter and DAC that the model tried meets the sndr row, so the loop is as first designed.
 
 .. image:: spectrum_tt.png
 
@@ -313,6 +319,8 @@ Quantizer
 
 The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stage 1 carries 300 uA with a 640/0.7 um pair on 2.5 kOhm loads, and stage 2 carries 100 uA with a 400/0.5 um pair on 5 kOhm loads, which hold its outputs near 0.25 V. Two crossed 23 um MIM capacitors set the stage-1 time constant just above the window from the reset release to the strobe. The trim DAC's unit cells are 3/12 um and carry about 240 nA at tt, scaled with the stage-1 tail. A step of the trim code is 2·Iu/gm1 at the quantizer input.
 
+The PMOS-input StrongARM is clocked by the strobe and sets a NOR SR latch, whose outputs q and qb write the deadline latch while clk is high. The deadline latch's master is a cross-coupled low-threshold pair, written through low-threshold NMOS stacks and left to regenerate from the falling edge of clk. A decision whose SR output crosses half the supply later than about 0.4 ns before that edge at ss, 0 C keeps the previous bit, a quantizer error that the loop shapes (latch alone, extracted, outside signoff). Standard devices at ss, 0 C and 1.26 V barely conduct near mid-supply, so the low-threshold pair is what lets a state caught at the deadline resolve before the dump window opens, about 0.7 ns later at ss. One buffer a side drives the dump gates, which open with the window, and the slave, which holds bit for the whole period, so every window dumps the side that bit reports. dump_check follows slow decisions near the trip point with small ones of either sign and counts the windows that fail this. The only such windows found are in a sweep of the latch alone, where q crosses half the supply within a few picoseconds of the instant that leaves the pair balanced (design notes, Packets lost after late decisions).
+
 .. list-table::
    :header-rows: 1
 
@@ -322,42 +330,46 @@ The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stag
      - Bench, netlist
    * - 0.5 mV resolved after an opposite 50 mV decision, ss 0 C and 70 C (ns)
      - at most 6
-     - 4.32 and 3.34
+     - 4.10 and 3.04
      - quantizer_recovery, extracted core
    * - Least saturation margin, ss 0 C and 70 C (mV)
      - at least 0
      - 123.2 and 136.6
      - quantizer_recovery, extracted core
+   * - Dump windows that do not dump exactly the side bit reports, through 80% of the window, after slow and small decisions near the trip point, ss 0 C and 70 C (project row dump_agreement)
+     - 0
+     - 0 and 0, 97 windows each
+     - dump_check, extracted core
    * - Trim step, smallest to largest at tt, ss and ff (mV)
      - 0.1 to 0.3
      - 0.200 to 0.210, 0.205 to 0.211, 0.206 to 0.228
      - trim_dac, preamplifier and trim DAC extracted
    * - Signed mean trim step, 30 samples at tt, ss and ff (mV)
      - 0.1 to 0.3, positive
-     - 0.205 to 0.212, 0.204 to 0.212, 0.221 to 0.231
+     - 0.205 to 0.212, 0.204 to 0.212, 0.221 to 0.230
      - calibration, extracted core
    * - Trim range left beyond the offset, worst of 30 samples at tt, ss and ff (mV)
      - at least 0
-     - 9.02, 7.46, 10.51
+     - 9.49, 8.09, 10.35
      - calibration, extracted core
    * - Before-trim offset at the quantizer input, sigma of 30 samples at tt, ss and ff (mV)
      - none
-     - 1.64, 1.98, 1.68
+     - 1.84, 2.16, 1.82
      - calibration, extracted core
    * - Largest before-trim offset of 30 samples at tt, ss and ff (mV)
      - none
-     - −4.11, −5.61, −3.70
+     - +3.70, +5.17, +3.83
      - calibration, extracted core
    * - Trim step from code 63 to 64, 30 samples at tt, ss and ff (mV)
      - 0.1 to 0.3 (stretch)
-     - 0.164 to 0.246, 0.164 to 0.281, 0.047 to 0.223 (missed at ff)
+     - 0.152 to 0.258, 0.164 to 0.270, 0.129 to 0.234
      - calibration, extracted core
    * - Decision reversals along a 0.5 mV sweep across the trip point, tt
      - 0
      - 0
      - trip_sweep, extracted core
 
-The step from code 63 to 64 falls under 0.1 mV in one sample at ff (0.047 mV). No binding row judges that step, and it is printed as a stretch row.
+No binding row judges the step from code 63 to 64, and it is printed as a stretch row. It lies within 0.1 to 0.3 mV in every sample of this run.
 
 .. image:: trim_steps.png
 
@@ -376,13 +388,13 @@ The preamplifier is reset from the deadline until p2 has fallen, so every decisi
      - ss
      - ff
    * - Noise at B sampled at the strobe (uV, at most 45)
-     - 83.5 (unmet)
-     - 76.6 (unmet)
-     - 100.7 (unmet)
+     - 83.6 (unmet)
+     - 76.7 (unmet)
+     - 100.8 (unmet)
    * - Stage 1, stage 2, reset switch, latch (uV)
      - 29.1, 38.4, 8.07, 67.8
-     - 28.9, 38.8, 10.2, 58.5
-     - 30.9, 39.7, 6.46, 87
+     - 28.9, 38.8, 10.2, 58.6
+     - 30.9, 39.7, 6.46, 87.1
    * - 1/f noise at B in 500 kHz (uV)
      - 5.36
      - 6.01
@@ -426,13 +438,13 @@ Capacitor DAC
      - 4.70
      - 3.00
    * - Packet delivered by the end of the window, over Cd1·(V_L + V_A) (at least 0.999)
-     - 0.99994
-     - 0.99970
+     - 0.99995
+     - 0.99965
      - 0.99994
    * - Dump settled to 99.9% after the deadline (ns)
-     - 1.15
-     - 1.90
-     - 0.83
+     - 1.16
+     - 1.93
+     - 0.84
    * - Least gap between p1 and p2 (ns)
      - 0.455
      - 0.794
@@ -527,11 +539,11 @@ The latch, the preamplifier and the trim DAC are drawn by klayout.db scripts in 
      - ss
      - ff
    * - latch
-     - 47.75 × 18.91
+     - 55.10 × 19.91
      - 2 mV decided after an opposite 250 mV, at most 6 ns
-     - 2.11
-     - 4.81
-     - 1.31
+     - 1.99
+     - 4.58
+     - 1.23
    * - preamplifier
      - 90.90 × 146.50
      - gain 7 ns after the release, at least 2.5

@@ -195,6 +195,26 @@ The master is now a cross-coupled low-threshold pair, written while clk is high 
 
 With the drawn latch, dump_check finds no wrong window at ss, 0 and 70 C, and recovery is 4.10 and 3.04 ns (signoff sim at ss, extracted core). The same sweep of the drawn latch alone still finds partial dumps, and one dump of both sides, in 6 of its 48 windows, all where q crosses half the supply within a few picoseconds of the instant that leaves the pair balanced (latch alone at ss, 0 C, extracted, outside signoff). That window is the latch's remaining metastability. The previous latch failed over the whole ±3% sweep.
 
+dump_check also finds no wrong window at any of the six crossings of make crossings (dump_check alone at each crossing, signoff sim, extracted core). cap_dac and quantizer_recovery were rerun at the crossings on the new latch, and the Crossings entry gives their figures. The clean-clone sign-off run gives dc_offset 0.00, 0.00 and 0.78% FS at tt, ss and ff from both starts, and latch_decision 1.99, 4.58 and 1.23 ns. The modulator draws 515.1 uA against 510.8 uA before. The model's SNDR with noise over five seeds at each corner's own comparator noise is unchanged by the new latch (benches/model_scan.py --part design on the sndr parameter sets of each tree, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Latch
+     - tt
+     - ss
+     - ff
+   * - previous (sndr bench of the previous tree, signoff sim)
+     - 58.41 (57.73 to 59.05)
+     - 57.31 (56.95 to 57.79)
+     - 56.22 (55.72 to 56.90)
+   * - present (clean-clone sign-off run)
+     - 58.42 (57.69 to 59.03)
+     - 57.30 (57.17 to 57.51)
+     - 56.23 (55.39 to 57.27)
+
+The sndr bench's own seed moved from 57.75, 57.17 and 56.90 dB to 59.03, 57.18 and 55.39 dB, and the transistor tone at tt from 63.20 to 68.41 dB. Single records scatter by several dB (Model against the transistor tone), so neither move is read as a change of the design.
+
 Sign-off run time
 -----------------
 
@@ -375,7 +395,7 @@ The supply row names no operating state, so the supply bench also runs the route
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, outside the sign-off run: slow transistors cold at 1.44 V, fast transistors hot at 1.26 V, and slow transistors with low resistors and capacitors (1.26 V) and fast transistors with high ones (1.44 V), each at 0 and 70 C. It also runs dc_transfer at the two crossings where the charge window and the passives pull the gain furthest apart. The table gives the figures of the final netlists, with the latch and preamplifier extracted and the other blocks schematic (make crossings, with the quantizer benches rerun after the last preamplifier change).
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, outside the sign-off run: slow transistors cold at 1.44 V, fast transistors hot at 1.26 V, and slow transistors with low resistors and capacitors (1.26 V) and fast transistors with high ones (1.44 V), each at 0 and 70 C. It also runs dc_transfer at the two crossings where the charge window and the passives pull the gain furthest apart. The table gives the figures of the latch, preamplifier and trim DAC extracted and the other blocks schematic. The packet, gap, resolution and saturation rows come from cap_dac and quantizer_recovery run alone at each crossing on the present latch (signoff sim of the crossings configuration). The cal_short, trim step and DC gain rows come from the make crossings run on the first drawn latch and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -403,11 +423,11 @@ Crossings
      - 154.8
    * - Packet delivered by the window end (at least 0.999)
      - 0.99999
-     - 0.99956
-     - **0.99821**
-     - 0.99856
+     - 0.99955
+     - **0.99774**
+     - 0.99851
      - 0.99999
-     - 0.99996
+     - 0.99997
    * - Gap between p1 and p2 (ns)
      - 0.49
      - 0.41
@@ -416,19 +436,19 @@ Crossings
      - 0.33
      - 0.32
    * - 0.5 mV resolved (ns, at most 6)
-     - 2.17
-     - 1.76
-     - 4.03
-     - 2.96
-     - 1.30
-     - 1.25
+     - 2.06
+     - **wrong**
+     - 3.90
+     - 2.88
+     - 1.26
+     - **wrong**
    * - Saturation margin (mV, at least 0)
-     - 244.5
-     - 27.5
-     - 108.3
-     - 120.5
-     - 191.2
-     - 18.9
+     - 244.4
+     - 28.0
+     - 108.4
+     - 120.4
+     - 192.0
+     - 19.0
    * - Trim step, smallest and largest (mV, 0.1 to 0.3)
      - 0.191, 0.199
      - 0.230, 0.234
@@ -444,7 +464,9 @@ Crossings
      - not run
      - 0.836
 
-Two blocks missed a row at a crossing. The stage-1 pair of the preamplifier came out 1.7 mV out of saturation at ff, 1.44 V, 70 C with high resistors, because the load voltage follows the ratio of the 1.41 um loads to the 0.35 um bias resistor, which the resistor corner moves. The stage-1 loads were shortened from l = 10 to 9.5 um (2.6 to 2.5 kOhm), which leaves 18.9 mV there and does not move the trim step, since the step is 2·Iu/gm1. The DC gain is 1.273 at slow transistors with low resistors and capacitors, because the charge window follows transistor speed while Rin and Cd1 follow the passives, and the DAC1 packet there reaches only 0.99821 of its settled charge by the end of the window, against 0.99975 in the first crossings run with the schematic latch. Both stand in signoff/pending with their figures, for the loop and DAC retune that the model will make.
+Two blocks missed a row at a crossing. The stage-1 pair of the preamplifier came out 1.7 mV out of saturation at ff, 1.44 V, 70 C with high resistors, because the load voltage follows the ratio of the 1.41 um loads to the 0.35 um bias resistor, which the resistor corner moves. The stage-1 loads were shortened from l = 10 to 9.5 um (2.6 to 2.5 kOhm), which leaves 18.9 mV there and does not move the trim step, since the step is 2·Iu/gm1. The DC gain is 1.273 at slow transistors with low resistors and capacitors, because the charge window follows transistor speed while Rin and Cd1 follow the passives, and the DAC1 packet there reaches only 0.99774 of its settled charge by the end of the window, against 0.99821 with the first drawn latch and 0.99975 in the first crossings run with the schematic latch. The present latch's window net carries 5.4 fF of drawn wiring against 3.0 fF, so the dump opens a little later. Both stand in signoff/pending with their figures, for the loop and DAC retune that the model will make.
+
+At the two fast, 70 C crossings the 0.5 mV decision after an opposite 50 mV one now comes out wrong. The stage-2 output has recovered to only about 0.7 mV of the right sign when the early fast strobe fires. The same run on the first drawn latch, with the longer trim switches that came after the table's first run, fails the same way at both crossings, so the miss is not the latch's. It stands in signoff/pending.
 
 Loop filter mismatch in the model
 ---------------------------------

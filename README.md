@@ -16,28 +16,30 @@ Every figure below comes from the last run of `signoff run` on this tree, in ngs
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| dc_offset, bitstream mean at zero input | within ±3% FS | 0.00, 0.00 and 0.78% FS at tt, ss and ff | dc_transfer, extracted latch, preamplifier and trim DAC |
-| dc_gain, gain between ±0.5 FS over nominal | 0.75 to 1.25 | 0.992, 0.969 and 1.078 at tt, ss and ff | dc_transfer, extracted latch, preamplifier and trim DAC |
-| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | 63.20 dB, 2048 samples, no device noise, latest decision 2.29 ns after the strobe, none late | tone, tt, extracted latch, preamplifier and trim DAC |
-| recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 4.32 ns at 0 C, 3.34 ns at 70 C | quantizer_recovery, ss, extracted latch, preamplifier and trim DAC |
+| dc_offset, bitstream mean at zero input | within ±3% FS | 0.00, 0.00 and 0.78% FS at tt, ss and ff, the worse of two starts (first clock edge at 0 and at 1 ns), which agree at every corner | dc_transfer, extracted latch, preamplifier and trim DAC |
+| dc_gain, gain between ±0.5 FS over nominal | 0.75 to 1.25 | 0.992, 0.977 and 1.078 at tt, ss and ff | dc_transfer, extracted latch, preamplifier and trim DAC |
+| tone_tt, SNDR at −6 dBFS in 500 kHz | at least 60 dB | 68.41 dB, 2048 samples, no device noise, latest decision 6.29 ns after the strobe, one decision after the deadline | tone, tt, extracted latch, preamplifier and trim DAC |
+| recovery, 0.5 mV after an opposite 50 mV decision | at most 6 ns | 4.10 ns at 0 C, 3.04 ns at 70 C | quantizer_recovery, ss, extracted latch, preamplifier and trim DAC |
 | recovery_saturation, least saturation margin | at least 0 mV | 123.2 mV at 0 C, 136.6 mV at 70 C | quantizer_recovery, ss, extracted latch, preamplifier and trim DAC |
 | trim_step_min and trim_step_max | 0.1 to 0.3 mV | 0.200 to 0.210, 0.205 to 0.211 and 0.206 to 0.228 mV at tt, ss and ff | trim_dac, extracted preamplifier and trim DAC |
-| trim_cover, trim range left beyond the offset | at least 0 mV | 9.02, 7.46 and 10.51 mV, worst of 30 samples at tt, ss and ff | calibration, extracted latch, preamplifier and trim DAC |
-| offset_sigma, before-trim offset (reported) | none | 1.64, 1.98 and 1.68 mV at tt, ss and ff | calibration, as above |
-| supply_current | at most 600 uA | 512.3 uA at tt, of which the logic draws 1.48 uA after calibration | supply_current (signoff sim at tt on this tree), extracted latch, preamplifier and trim DAC, and the routed logic on the kit's cell SPICE in a run of its own |
-| comparator_noise, sampled at the strobe at B (project row) | at most 45 uV | 83.5, 76.6 and 100.7 uV at tt, ss and ff, not met | comparator_noise, estimate from .noise, extracted latch, preamplifier and trim DAC |
+| trim_cover, trim range left beyond the offset | at least 0 mV | 9.49, 8.09 and 10.35 mV, worst of 30 samples at tt, ss and ff | calibration, extracted latch, preamplifier and trim DAC |
+| offset_sigma, before-trim offset (reported) | none | 1.84, 2.16 and 1.82 mV at tt, ss and ff | calibration, as above |
+| supply_current, while converting | at most 600 uA | 516.6 uA at tt, of which the logic draws 1.48 uA after calibration | supply_current, extracted latch, preamplifier and trim DAC, and the routed logic on the kit's cell SPICE in a run of its own |
+| supply_current_search, while the calibration search counts | at most 600 uA | 572.3 uA at tt, of which the logic draws 57.1 uA | supply_current, as above, the logic in the counting phase of the search's first step |
+| comparator_noise, sampled at the strobe at B (project row) | at most 45 uV | 83.6, 76.7 and 100.8 uV at tt, ss and ff, not met | comparator_noise, estimate from .noise, extracted latch, preamplifier and trim DAC |
 | cal_short_residual, input-referred with ±0.5 V applied (project row) | at most 0.5 mV | 0.210, 0.321 and 0.169 mV, worst of 0, 27 and 70 C | cal_short, schematic loop filter |
-| trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.205 to 0.212, 0.204 to 0.212 and 0.221 to 0.231 mV over 30 samples at tt, ss and ff | calibration |
+| trim_sense, signed mean trim step (project row) | 0.1 to 0.3 mV | 0.205 to 0.212, 0.204 to 0.212 and 0.221 to 0.230 mV over 30 samples at tt, ss and ff | calibration |
 | trip_monotonic, reversals across the trip point (project row) | 0 | 0 at tt | trip_sweep |
+| dump_agreement, dump windows that do not dump exactly one side, the side bit reports, after slow and small decisions near the trip point (project row) | 0 | 0 at 0 C and 0 at 70 C, 97 windows each | dump_check, ss, extracted latch, preamplifier and trim DAC |
 | drawn latch, preamplifier and trim DAC | zero DRC errors, LVS match | all three pass, with their own rows met at tt, ss and ff | signoff run on signoff/latch.toml, preamp.toml, trim_dac.toml |
-| sndr, SNDR at −6 dBFS in 500 kHz with noise | at least 60 dB | 57.75, 57.17 and 56.90 dB at tt, ss and ff, not met | sndr, model, 65536 samples |
-| sqnr, the same without noise (project row) | at least 60 dB | 65.21, 62.04 and 62.19 dB | sndr, model |
-| model_replay, the model's loop filter and DAC replaying the transistor tone's bits (project row) | at most 10 uV in band at B | 106.4 uV at tt over the 2048 counted cycles, not met; the model's own noiseless tone on the same stimulus 64.50 dB against the transistors' 63.20 dB | tone, model and extracted latch, preamplifier and trim DAC |
-| model_agreement, model DC transfer against the transistors' | at most 2.5% FS | 0.78, 1.56 and 0.00% FS | dc_transfer, model and extracted latch, preamplifier and trim DAC |
-| cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.79 to +1.22, −0.86 to +1.53 and −0.73 to +1.16 mV over 30 samples and three inputs at tt, ss and ff, with each sample's loop filter mismatch in the model | calibration, model with the logic, trip points and loop filter values of each sample from its own netlist |
+| sndr, SNDR at −6 dBFS in 500 kHz with noise | at least 60 dB | 59.03, 57.18 and 55.39 dB at tt, ss and ff, not met | sndr, model, 65536 samples |
+| sqnr, the same without noise (project row) | at least 60 dB | 65.56, 62.26 and 62.55 dB | sndr, model |
+| model_replay, the model's loop filter and DAC replaying the transistor tone's bits (project row) | at most 10 uV in band at B | 95.9 uV at tt over the 2048 counted cycles, not met; the model's own noiseless tone on the same stimulus 64.49 dB against the transistors' 68.41 dB | tone, model and extracted latch, preamplifier and trim DAC |
+| model_agreement, model DC transfer against the transistors' | at most 2.5% FS | 0.78, 0.78 and 0.78% FS, against each start of the transistors | dc_transfer, model and extracted latch, preamplifier and trim DAC |
+| cal_offset, offset after calibration, at 0 and ±0.5 V applied | within ±2.5 mV | −0.73 to +1.28, −0.73 to +1.34 and −0.79 to +1.46 mV over 30 samples and three inputs at tt, ss and ff, with each sample's loop filter mismatch in the model | calibration, model with the logic, trip points and loop filter values of each sample from its own netlist |
 | cal_clocks, clocks from reset to done | at most 30,000 | 29,164 for every sample and input | calibration, model with the logic |
 | logic_bench and logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic_bench, RTL with the model in Icarus |
-| logic_violations, logic_setup_slack, logic_hold_slack | 0, at least 0 ns, at least 0 ns | 0 violations, setup 0.70 ns and hold 0.24 ns (worst of ss_n40C_1v28 and ff_n40C_1v56, 5% derate) | logic_flow (signoff sim on this tree), stock OpenROAD flow on sky130_fd_sc_hd |
+| logic_violations, logic_setup_slack, logic_hold_slack | 0, at least 0 ns, at least 0 ns | 0 violations, setup 1.11 ns and hold 0.18 ns (worst of ss_n40C_1v28 and ff_n40C_1v56, 5% derate) | logic_flow, stock OpenROAD flow on sky130_fd_sc_hd |
 
 The spectrum of that tone run is in `doc/spectrum_tt.png`, and `doc/datasheet.rst` has the block figures, the comparator noise method and the drawn blocks.
 
