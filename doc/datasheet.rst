@@ -28,7 +28,7 @@ Operating conditions
    * - Source impedance
      - 1 kOhm per side
    * - Clock
-     - 64 MHz, vdd levels
+     - 64 MHz, vdd levels, high for half the period (7.8 ns) at clk
 
 The corners are tt (1.35 V, 27 C), ss (1.26 V, 0 C, high resistors and capacitors) and ff (1.44 V, 70 C, low resistors and capacitors). Mismatch is sampled with 30 fixed seeds at each corner.
 
@@ -319,7 +319,7 @@ Quantizer
 
 The preamplifier has two PMOS-pair stages with res_high_po loads to ground. Stage 1 carries 300 uA with a 640/0.7 um pair on 2.5 kOhm loads, and stage 2 carries 100 uA with a 400/0.5 um pair on 5 kOhm loads, which hold its outputs near 0.25 V. Two crossed 23 um MIM capacitors set the stage-1 time constant just above the window from the reset release to the strobe. The trim DAC's unit cells are 3/12 um and carry about 240 nA at tt, scaled with the stage-1 tail. A step of the trim code is 2·Iu/gm1 at the quantizer input.
 
-The PMOS-input StrongARM is clocked by the strobe and sets a NOR SR latch, whose outputs q and qb write the deadline latch while clk is high. The deadline latch's master is a cross-coupled low-threshold pair, written through low-threshold NMOS stacks and left to regenerate from the falling edge of clk. A decision whose SR output crosses half the supply later than about 0.4 ns before that edge at ss, 0 C keeps the previous bit, a quantizer error that the loop shapes (latch alone, extracted, outside signoff). Standard devices at ss, 0 C and 1.26 V barely conduct near mid-supply, so the low-threshold pair is what lets a state caught at the deadline resolve before the dump window opens, about 0.7 ns later at ss. One buffer a side drives the dump gates, which open with the window, and the slave, which holds bit for the whole period, so every window dumps the side that bit reports. dump_check follows slow decisions near the trip point with small ones of either sign and counts the windows that fail this. The only such windows found are in a sweep of the latch alone, where q crosses half the supply within a few picoseconds of the instant that leaves the pair balanced (design notes, Packets lost after late decisions).
+The PMOS-input StrongARM is clocked by the strobe and sets a NOR SR latch, whose outputs q and qb write the deadline latch while clk is high. The deadline latch's master is a cross-coupled low-threshold pair, written through low-threshold NMOS stacks and left to regenerate from the falling edge of clk. A decision whose SR output crosses half the supply later than about 0.4 ns before that edge at ss, 0 C keeps the previous bit, a quantizer error that the loop shapes (latch alone, extracted, outside signoff). A high time at clk shorter than half the period brings that edge earlier, so at ss, 0 C a 0.5 mV decision after an opposite 50 mV one can keep the previous bit, and the recovery row then fails. Standard devices at ss, 0 C and 1.26 V barely conduct near mid-supply, so the low-threshold pair is what lets a state caught at the deadline resolve before the dump window opens, about 0.7 ns later at ss. One buffer a side drives the dump gates, which open with the window, and the slave, which holds bit for the whole period, so every window dumps the side that bit reports. dump_check follows slow decisions near the trip point with small ones of either sign and counts the windows that fail this. The only such windows found are in a sweep of the latch alone, where q crosses half the supply within a few picoseconds of the instant that leaves the pair balanced (design notes, Packets lost after late decisions).
 
 .. list-table::
    :header-rows: 1

@@ -215,6 +215,11 @@ dump_check also finds no wrong window at any of the six crossings of make crossi
 
 The sndr bench's own seed moved from 57.75, 57.17 and 56.90 dB to 59.03, 57.18 and 55.39 dB, and the transistor tone at tt from 63.20 to 68.41 dB. Single records scatter by several dB (Model against the transistor tone), so neither move is read as a change of the design.
 
+Clock high time and the deadline
+--------------------------------
+
+A deck of the extracted preamplifier, trim DAC and latch at ss, 1.26 V, 0 C, trim 64, with clk driven through a sky130_fd_sc_hd__clkbuf_4, whose slower rising edge left clk high for 7.705 ns, resolved four 0.5 mV decisions after opposite 50 mV ones wrongly (outside signoff). q and qb set 0.41 ns before the falling edge, inside the deadline latch's 0.4 ns, and the latch kept the previous bit. The same deck with the benches' 50% clock through 50 Ohm resolved all four, as did the previous latch with the buffered clock. quantizer_recovery judges q and qb at the falling edge rather than bit, so it cannot show a decision that the latch discards. The documents gave the clock's frequency and levels but no high time. The datasheet now gives the high time that the benches use, half the period, and says that a shorter one can lose the recovery row at ss, 0 C.
+
 Sign-off run time
 -----------------
 

@@ -157,3 +157,8 @@ The architecture was reviewed before any circuit existed, by reviewers who had n
      - dc_offset at ss
      - Low-threshold written master, dump gates on its buffers.
      - dump_check at ss, 0 and 70 C; dc_transfer from two starts.
+   * - 30
+     - No high time stated at clk. With 7.705 ns, 0.5 mV after an opposite 50 mV decision kept the previous bit at ss, 0 C.
+     - recovery at ss, 0 C
+     - Datasheet states half the period.
+     - Extracted quantizer deck, outside signoff.
